@@ -1,14 +1,33 @@
-aegrng beta DAC, gm_b over the 16 codes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+aegrng beta DAC, gm_b over the 16 codes from the tail line vtb
 .include ../spice/gm_cell.sp
-.include ../spice/bias_tree.sp
-.include iref_source.inc
+.include ../spice/gm_bias.sp
 
 .param vdd=1.8
+.param fixed_bias=0
 .param code=0
 
-vsupply vdd 0 {vdd}
-xref iref 0 iref_source
+vdd vdd 0 {vdd}
+
+* 2 uA bias, band-gap voltage over a kit res_high_po as the bias tree makes it
+.subckt bias_string top bottom
+xr1 top n1 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr2 n1 n2 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr3 n2 n3 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr4 n3 n4 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr5 n4 n5 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr6 n5 n6 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr7 n6 n7 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr8 n7 bottom bottom sky130_fd_pr__res_high_po w=1 l=45
+.ends bias_string
+vbandgap bandgap 0 1.2
+vcopy bandgap string 0
+xs1 string s1 bias_string
+xs2 s1 s2 bias_string
+xs3 s2 s3 bias_string
+xs4 s3 s4 bias_string
+xs5 s4 0 bias_string
+fcopy vdd ibias vcopy {1 - fixed_bias}
+ifixed vdd ibias {2u*fixed_bias}
 
 * code bits as static levels
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}
@@ -16,22 +35,13 @@ vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vb2 b2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vb3 b3 0 {vdd*floor(code/8)}
 
-xbias iref b0 b1 b2 b3 ia ixy izy ib idio ibrk ibuf ihold vref vdd 0 bias_tree
-
-* other outputs into their own consumers
-xload_a ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_xy ixy ixy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_zy izy izy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_dio idio idio 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_brk ibrk ibrk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xload_buf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rvref vref 0 100meg
+xbias ibias b0 b1 b2 b3 vtn vtb vbp vcp vcn vdd 0 gm_bias
 
 * gm_b with y as its input and z' held at vcm
 vcm vcm 0 0.9
-vy y 0 dc 0.9 ac 1
-vz z 0 0.9
-xgmb vcm y z ib vdd 0 gm_cell nt=6 wi=120 li=0.4 nfi=12 nfold=10 nl=2 rl=40 wt=3.8
+vy y vcm dc 0 ac 1
+vz z vcm 0
+xgm_b vcm y z vtb vbp vcp vcn vdd 0 gm_cell n=25
 
 .control
 set num_threads=1

@@ -1,72 +1,47 @@
-* folded transconductor, current into out = gm (inp - inn)
+* folded transconductor of n units, current into out = n g_u (inp - inn)
 
-.subckt gm_cell inp inn out ibias vdd vss nt=42 wi=18.9 li=2.64 nfi=7 nfold=72 nl=21 rl=6.6 wt=4
-* nt tail fingers of 2 uA, nfold fold fingers of 1 uA a side, nl load fingers
+.subckt gm_cell inp inn out vtn vbp vcp vcn vdd vss n=7 li=3.3 lm=0.5 lcp=0.47 lcn=1 lr=485
+* every MOSFET is one kit finger repeated with m, so every cell has its fingers in
+* the same model bin and the kit's width-dependent corner shifts act alike
 
-* bias input and tail
-* unit finger 2 uA, wide for tail headroom
-xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a narrower tail finger (wt) trims gm where the finger count is too coarse
-xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w={wt*nt} l=1 nf={nt}
-+ ad={0.29*wt*nt} as={0.29*wt*nt} pd={2*wt*nt+0.58*nt} ps={2*wt*nt+0.58*nt}
+* tail, four fingers of 1/3 uA a unit
+* wide and short, so the tail stays saturated with the inputs 100 mV below vcm
+xt tail vtn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 m={4*n} mult={4*n}
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* input pair
-* gate area set by the offset budget
-xm1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w={wi} l={li} nf={nfi}
-+ ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58*nfi} ps={2*wi+0.58*nfi}
-xm2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w={wi} l={li} nf={nfi}
-+ ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58*nfi} ps={2*wi+0.58*nfi}
+* input pair, 2/3 uA a finger at gm/Id near 8.6
+xm1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l={li} nf=1 m={n} mult={n}
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l={li} nf=1 m={n} mult={n}
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pfet bias, self-biased low-voltage cascode
-* copy of the bias input
-xmb1 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 uA a finger, long for matching
-xpb1 pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
-+ ad=0.87 as=0.87 pd=7.16 ps=7.16
-xpb2 vbp vcp pm vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
-+ ad=0.87 as=0.87 pd=7.16 ps=7.16
-* 0.35 V at 2 uA
-xrp vbp vcp vss sky130_fd_pr__res_high_po w=0.35 l=190
+* fold sources, two fingers of 0.6 uA a side
+xp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 nf=1 m={2*n} mult={2*n}
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 nf=1 m={2*n} mult={2*n}
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* fold current sources and cascodes
-* same finger as the bias device
-xp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*nfold} l=1 nf={nfold}
-+ ad={0.29*1.5*nfold} as={0.29*1.5*nfold} pd={3*nfold+0.58*nfold} ps={3*nfold+0.58*nfold}
-xp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*nfold} l=1 nf={nfold}
-+ ad={0.29*1.5*nfold} as={0.29*1.5*nfold} pd={3*nfold+0.58*nfold} ps={3*nfold+0.58*nfold}
-* short cascodes keep the fold pole high
-xpc1 a1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w={1.5*nfold} l=0.5 nf={nfold}
-+ ad={0.29*1.5*nfold} as={0.29*1.5*nfold} pd={3*nfold+0.58*nfold} ps={3*nfold+0.58*nfold}
-xpc2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 w={1.5*nfold} l=0.5 nf={nfold}
-+ ad={0.29*1.5*nfold} as={0.29*1.5*nfold} pd={3*nfold+0.58*nfold} ps={3*nfold+0.58*nfold}
+* fold cascodes, short for a high fold pole
+xc1 a1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l={lcp} nf=1 m={2*n} mult={2*n}
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l={lcp} nf=1 m={2*n} mult={2*n}
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* nfet cascode bias
-* copy of the fold bias, 2 uA
-xpb3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
-+ ad=0.87 as=0.87 pd=7.16 ps=7.16
-* 0.3 V at 2 uA
-xrn vcn q vss sky130_fd_pr__res_high_po w=0.35 l=160
-* near the load density
-xmb3 q q vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
+* equal kit resistors on both mirror halves carry the load current, so the fold cascode
+* and the mirror cascode see the same drains on both sides. The 0.27 V drop is the
+* band-gap current times res_high_po, which holds at every corner. Each length gives
+* up the 0.77 um that its contact heads are worth, so the drop does not grow with n.
+xr1 a1 g vss sky130_fd_pr__res_high_po w=0.35 l={lr/n - 0.77}
+xr2 out o2 vss sky130_fd_pr__res_high_po w=0.35 l={lr/n - 0.77}
 
-* wide-swing cascode mirror load
-* The series resistor lifts the diode side to the output level, so both halves of the
-* mirror see the same drain voltages and the systematic offset stays in the microvolts.
-xrl a1 g vss sky130_fd_pr__res_high_po w=0.35 l={rl}
-* about 1.5 uA a finger, long for matching
-xm3c g vcn b1 vss sky130_fd_pr__nfet_01v8 w={2*nl} l=2 nf={nl}
-+ ad={0.58*nl} as={0.58*nl} pd={4.58*nl} ps={4.58*nl}
-xm3 b1 g vss vss sky130_fd_pr__nfet_01v8 w={2*nl} l=2 nf={nl}
-+ ad={0.58*nl} as={0.58*nl} pd={4.58*nl} ps={4.58*nl}
-xm4c out vcn b2 vss sky130_fd_pr__nfet_01v8 w={2*nl} l=2 nf={nl}
-+ ad={0.58*nl} as={0.58*nl} pd={4.58*nl} ps={4.58*nl}
-xm4 b2 g vss vss sky130_fd_pr__nfet_01v8 w={2*nl} l=2 nf={nl}
-+ ad={0.58*nl} as={0.58*nl} pd={4.58*nl} ps={4.58*nl}
-
-* estimated wire loads, the fold nodes run the length of the fold devices
-cwire_f1 f1 vss 5f
-cwire_f2 f2 vss 5f
+* wide-swing cascode mirror load, 0.27 uA a finger
+* short mirror and long cascodes set the cell's lag to seven units of loop delay
+xm3c g vcn b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l={lcn} nf=1 m={2*n} mult={2*n}
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm3 b1 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lm} nf=1 m={2*n} mult={2*n}
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4c o2 vcn b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l={lcn} nf=1 m={2*n} mult={2*n}
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4 b2 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lm} nf=1 m={2*n} mult={2*n}
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gm_cell
