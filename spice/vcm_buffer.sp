@@ -36,10 +36,8 @@ xmp_fol1 fol_mid gate vcm_drive vcm_drive sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf
 xmp_fol2 fol_drain gate fol_mid vcm_drive sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmn_fol_sink1 fol_drain ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmn_fol_sink2 fol_drain ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* zero-volt probe where the stability testbench breaks the loop
-vloop shunt_gate fol_drain 0
 * shunt at 4 uA, wide so its gate stays low
-xmn_shunt vcm_drive shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmn_shunt vcm_drive fol_drain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * compensation
 * dominant pole at the shunt gate

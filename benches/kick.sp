@@ -1,0 +1,72 @@
+aegrng whole IP, x kicked by 0.5 V at 20 us, 40 us from x = VCM + 1 mV
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/gm_cell.sp
+.include ../spice/gm_bias.sp
+.include ../spice/chua_diode.sp
+.include ../spice/bias_tree.sp
+.include ../spice/vcm_buffer.sp
+.include ../spice/hold_control.sp
+.include ../spice/slicer.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/core.sp
+.include ../spice/aegrng.sp
+.include iref_source.inc
+
+.param vdd=1.8
+.param x0=0.9 y0=0.9 z0=0.9
+.param kick_v=2
+
+vsupply vdd 0 {vdd}
+xref iref vss iref_source
+vss vss 0 0
+
+* mid beta code 8
+vb3 b3 0 {vdd}
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclock clock_source clk 1k
+
+xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
+
+* bit and hold loaded as by the health-test logic inputs
+xload bit vss vss vdd vdd bit_loaded sky130_fd_sc_hd__inv_1
+xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
+
+* kick
+* The far plate follows x plus a 2 V step with a 10 ns edge, so the MIM adds no
+* capacitance to x and delivers only the charge of the step, about 0.5 V on x.
+xkick kick_plate xdut.x sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+ekick kick_plate kick_step xdut.x 0 1
+vkick kick_step 0 pulse(0 {kick_v} 20u 10n 10n 1 2)
+
+.ic v(xdut.x)={x0} v(xdut.y)={y0} v(xdut.z)={z0}
+
+.control
+set num_threads=1
+option reltol=1e-4
+save v(xdut.x) v(xdut.y) v(xdut.z) v(xdut.vcm) v(hold) v(vdd)
+
+* vcm from the first point of a short transient with the states held by .ic
+tran 0.1n 0.2n
+let vcm_op = v(xdut.vcm)[0]
+let x_start = vcm_op + 1m
+alterparam x0 = $&x_start
+alterparam y0 = $&vcm_op
+alterparam z0 = $&vcm_op
+reset
+
+tran 0.5n 40.05u 0 2n
+let x = v(xdut.x)
+let y = v(xdut.y)
+let z = v(xdut.z)
+let vcm = v(xdut.vcm)
+let hold = v(hold)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata kick.dat x y z vcm hold supply
+.endc
+.end
