@@ -1,22 +1,42 @@
-aegrng net conductance on x, gm_a with the Chua diode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/gm_cell.sp
+aegrng net conductance on x, the Chua diode with the 18/7 g0 loss of gm_x
 .include ../spice/chua_diode.sp
+.include ../spice/gm_cell.sp
+.include ../spice/gm_bias.sp
 
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
 
-vbias bias 0 {vdd}
-iba bias iba 2u
-ibd bias ibd 2u
-ibrk bias ibrk 6.17u
+* shared bias lines from gm_bias on a separate rail
+* 2 uA as band-gap voltage over kit res_high_po, so it moves as 1/R like the bias tree's
+.subckt bias_string top bottom
+xr1 top n1 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr2 n1 n2 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr3 n2 n3 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr4 n3 n4 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr5 n4 n5 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr6 n5 n6 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr7 n6 n7 bottom sky130_fd_pr__res_high_po w=1 l=45
+xr8 n7 bottom bottom sky130_fd_pr__res_high_po w=1 l=45
+.ends bias_string
+vbias vddb 0 {vdd}
+vbandgap bandgap 0 1.2
+vcopy bandgap string 0
+xs1 string s1 bias_string
+xs2 s1 s2 bias_string
+xs3 s2 s3 bias_string
+xs4 s3 s4 bias_string
+xs5 s4 0 bias_string
+fcopy vddb ibias vcopy 1
+xbias ibias 0 0 0 0 vtn vtb vbp vcp vcn vddb 0 gm_bias
 
-* y held at vcm, x swept
+* loss, 18 units of the unit transconductor
+xloss vcm x x vtn vbp vcp vcn vdd 0 gm_cell n=18
+
+* x swept
 vx x 0 0.9
-xgm_a vcm x x iba vdd 0 gm_cell nt=42 wi=18.9 li=2.64 nfi=7 nfold=72 nl=21 rl=6.6
-xdiode x vcm ibd ibrk vdd 0 chua_diode
+xdiode x vcm vtn vbp vcp vcn vdd 0 chua_diode
 
 .control
 set num_threads=1
@@ -31,28 +51,33 @@ let ineg55 = inet[130]
 let ipos55 = inet[350]
 let ineg92 = inet[56]
 let ipos92 = inet[424]
-let xnet_inner_us = 1e6*(ipos20 - ineg20)/0.04
-let xnet_outer_us = 1e6*((ipos92 - ipos55) + (ineg55 - ineg92))/0.074
+let inner = (ipos20 - ineg20)/0.04
+let outer_pos = (ipos92 - ipos55)/0.037
+let outer_neg = (ineg55 - ineg92)/0.037
+let xnet_inner_us = 1e6*inner
+let xnet_outer_us = 1e6*(outer_pos + outer_neg)/2
 echo "xnet_inner_us = $&xnet_inner_us"
 echo "xnet_outer_us = $&xnet_outer_us"
 
 * breakpoints of the net curve, as in the diode bench
-let inner = (ipos20 - ineg20)/0.04
-let outer_pos = (ipos92 - ipos55)/0.037
-let outer_neg = (ineg55 - ineg92)/0.037
 let icenter = (ipos20 + ineg20)/2
 let ebrk_pos = (ipos55 - outer_pos*0.055 - icenter)/(inner - outer_pos)
 let ebrk_neg = (ineg55 + outer_neg*0.055 - icenter)/(inner - outer_neg)
 let xnet_ebrk_pos_mv = 1000*ebrk_pos
 let xnet_ebrk_neg_mv = 1000*ebrk_neg
-let xnet_ebrk_asym_pct = 100*(ebrk_pos + ebrk_neg)/((ebrk_pos - ebrk_neg)/2)
 echo "xnet_ebrk_pos_mv = $&xnet_ebrk_pos_mv"
 echo "xnet_ebrk_neg_mv = $&xnet_ebrk_neg_mv"
-echo "xnet_ebrk_asym_pct = $&xnet_ebrk_asym_pct"
 
-* incremental conductance from E + 10 mV to 2.3 E on both sides
-let outer_neg = gnet[56,140]
-let outer_pos = gnet[340,424]
+* incremental conductance from E + 10 mV to 2.3 E on both sides, E from the breakpoints
+let estep = (ebrk_pos - ebrk_neg)/2/0.0005
+let first = floor(estep + 20)
+let last = floor(2.3*estep)
+let neg_first = 240 - last
+let neg_last = 240 - first
+let pos_first = 240 + first
+let pos_last = 240 + last
+let outer_neg = gnet[neg_first,neg_last]
+let outer_pos = gnet[pos_first,pos_last]
 let error_neg = vecmax(abs(outer_neg + 102.86e-6))
 let error_pos = vecmax(abs(outer_pos + 102.86e-6))
 let xnet_outer_err_pct = 100*error_pos/102.86e-6
