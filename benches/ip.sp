@@ -1,9 +1,11 @@
 aegrng whole IP, 45 us at 1 MHz from x = VCM + 1 mV
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.sp
+.include ../spice/gm_bias.sp
 .include ../spice/chua_diode.sp
 .include ../spice/bias_tree.sp
 .include ../spice/vcm_buffer.sp
+.include ../spice/hold_control.sp
 .include ../spice/slicer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/core.sp
@@ -26,10 +28,11 @@ vb0 b0 0 0
 vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclock clock_source clk 1k
 
-xdut vdd vss iref clk b0 b1 b2 b3 bit aegrng
+xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
 
-* bit loaded as by the health-test logic input
+* bit and hold loaded as by the health-test logic inputs
 xload bit vss vss vdd vdd bit_loaded sky130_fd_sc_hd__inv_1
+xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.x)={x0} v(xdut.y)={y0} v(xdut.z)={z0}
 

@@ -1,9 +1,11 @@
 aegrng power-up from every node at 0 V, supply ramp of 2 us, 45 us
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.sp
+.include ../spice/gm_bias.sp
 .include ../spice/chua_diode.sp
 .include ../spice/bias_tree.sp
 .include ../spice/vcm_buffer.sp
+.include ../spice/hold_control.sp
 .include ../spice/slicer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/core.sp
@@ -25,19 +27,21 @@ vb0 b0 0 0
 vclock clock_source 0 pulse(0 {vdd} 2.5u 1n 1n 499n 1u)
 rclock clock_source clk 1k
 
-xdut vdd vss iref clk b0 b1 b2 b3 bit aegrng
+xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
 xload bit vss vss vdd vdd bit_loaded sky130_fd_sc_hd__inv_1
+xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
 option reltol=1e-4
-save v(xdut.x) v(xdut.vcm) v(xdut.xcore.hold)
+save v(xdut.x) v(xdut.vcm) v(hold) v(vdd)
 tran 0.5n 45u 0 2n uic
 let x = v(xdut.x)
 let vcm = v(xdut.vcm)
 set wr_singlescale
 set wr_vecnames
-let hold = v(xdut.xcore.hold)
-wrdata powerup.dat x vcm hold
+let hold = v(hold)
+let supply = v(vdd)
+wrdata powerup.dat x vcm hold supply
 .endc
 .end

@@ -1,9 +1,11 @@
 aegrng oscillator at the mid beta code, no clock, 30 us from x = VCM + 1 mV
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.sp
+.include ../spice/gm_bias.sp
 .include ../spice/chua_diode.sp
 .include ../spice/bias_tree.sp
 .include ../spice/vcm_buffer.sp
+.include ../spice/hold_control.sp
 .include ../spice/slicer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/core.sp
@@ -26,7 +28,7 @@ vb0 b0 0 0
 * the slicer idles with its clock low and loads x with its input alone
 vclock clk 0 0
 
-xdut vdd vss iref clk b0 b1 b2 b3 bit aegrng
+xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
 
 .ic v(xdut.x)={x0} v(xdut.y)={y0} v(xdut.z)={z0}
 

@@ -6,8 +6,8 @@
 
 The whole IP is simulated with x, y and z' forced to VCM plus a test voltage, so that every
 load on the states (slicer, hold switches, window detector, wires) is included. Currents into
-the three nodes give the transadmittances at 1 kHz and 10 MHz, a dc sweep of x gives the
-diode's slopes and breakpoints, and a triangle on x gives the diode's delay at each breakpoint.
+the three nodes give the transadmittances at 1 kHz and 10 MHz, a slow ramp of x gives the
+diode's dc slopes and breakpoints, and a triangle on x gives the diode's delay at each breakpoint.
 """
 
 import cmath
@@ -23,7 +23,8 @@ BETA = 100.0 / 7.0
 A_SLOPE = -8.0 / 7.0
 B_SLOPE = -5.0 / 7.0
 SWEEP_SPAN = 0.12
-SWEEP_STEP = 0.0005
+SWEEP_SETTLE = 3e-6
+SWEEP_TIME = 24e-6
 INNER_SPAN = 0.02
 OUTER_FROM = 0.055
 OUTER_TO = 0.092
@@ -303,8 +304,12 @@ def figures_from(folder):
     low, high = read_admittances(os.path.join(folder, "admittance.txt"))
     figures = small_signal_figures(low, high, 2.0 * math.pi * HIGH_HZ)
     gain_xy = low[("x", "y")].real
-    sweep = [(x, current) for x, current in read_table(os.path.join(folder, "sweep.dat"), ["state", "ix"])]
+    # the slow ramp draws C dx/dt from the source, taken out with the 1 kHz capacitance
+    displacement = -low[("x", "x")].imag / (2.0 * math.pi * LOW_HZ) * 2.0 * SWEEP_SPAN / SWEEP_TIME
+    sweep = [(x, current + displacement) for _, x, current in
+             read_table(os.path.join(folder, "sweep.dat"), ["time", "state", "ix"])]
     sweep.sort()
+    sweep = [point for number, point in enumerate(sweep) if number == 0 or point[0] > sweep[number - 1][0]]
     figures.update(curve_figures(sweep, gain_xy))
     transient = read_table(os.path.join(folder, "triangle.dat"), ["time", "state", "ix"])
     delays = diode_delays(transient, sweep, figures["ebrk_pos_mv"] / 1e3, figures["ebrk_neg_mv"] / 1e3)
@@ -330,13 +335,16 @@ def deck_text(header, netlist, root, vdd):
         if block not in defined:
             own.append(f".include {root}/spice/{block}.sp")
     own = "\n".join(own)
-    ramp_time = RAMP_TOP / RAMP_RATE
+    ramp = RAMP_TOP / RAMP_RATE
     return f"""aegrng core parameters
 .include {header}
 .include {netlist}
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 {own}
 .include {root}/benches/iref_source.inc
+
+.param t1={ramp:.6e} v1={RAMP_TOP} t2={3 * ramp:.6e} v2={-RAMP_TOP} t3={5 * ramp:.6e} v3={RAMP_TOP}
+.param t4={5 * ramp + 1e-9:.6e} v4={RAMP_TOP}
 
 vsupply vdd 0 {vdd}
 xref iref vss iref_source
@@ -351,7 +359,7 @@ xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
 ex xdut.x xs xdut.vcm vss 1
 ey xdut.y ys xdut.vcm vss 1
 ez xdut.z zs xdut.vcm vss 1
-vxs xs vss dc 0 ac 0 pwl(0 0 {ramp_time:.6e} {RAMP_TOP} {3 * ramp_time:.6e} {-RAMP_TOP} {5 * ramp_time:.6e} {RAMP_TOP})
+vxs xs vss dc 0 ac 0 pwl(0 0 {{t1}} {{v1}} {{t2}} {{v2}} {{t3}} {{v3}} {{t4}} {{v4}})
 vys ys vss dc 0 ac 0
 vzs zs vss dc 0 ac 0
 
@@ -382,15 +390,27 @@ foreach driven x y z
 end
 alter vxs acmag = 0
 
-dc vxs {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
-let state = v(xs)
-let ix = i(vxs)
-wrdata sweep.dat state ix
-
-tran 0.2n {5 * ramp_time:.6e} 0 0.2n
+* triangle through both breakpoints at {RAMP_RATE * 1e-6:g} mV/ns
+tran 0.2n {5 * ramp:.6e} 0 0.2n
 let state = v(xs)
 let ix = i(vxs)
 wrdata triangle.dat state ix
+
+* the dc curve as a slow ramp, because the operating point of the whole IP does not converge
+* with x held far from VCM
+alterparam t1 = {SWEEP_SETTLE / 2:.6e}
+alterparam v1 = {-SWEEP_SPAN}
+alterparam t2 = {SWEEP_SETTLE:.6e}
+alterparam v2 = {-SWEEP_SPAN}
+alterparam t3 = {SWEEP_SETTLE + SWEEP_TIME:.6e}
+alterparam v3 = {SWEEP_SPAN}
+alterparam t4 = {SWEEP_SETTLE + SWEEP_TIME + 1e-6:.6e}
+alterparam v4 = {SWEEP_SPAN}
+reset
+tran 5n {SWEEP_SETTLE + SWEEP_TIME:.6e} {SWEEP_SETTLE:.6e} 5n
+let state = v(xs)
+let ix = i(vxs)
+wrdata sweep.dat state ix
 .endc
 .end
 """

@@ -51,6 +51,55 @@ def ideal_bits(time, state, period=1e-6, delay=3e-9):
     return bits
 
 
+def irregular(time, start=0.0, level=0.08):
+    """Square wave whose half periods alternate between 0.5 and 1.5 us (interval CV 0.5)."""
+    state, edge, sign, index = [], start, 1.0, 0
+    for moment in time:
+        if moment < start:
+            state.append(0.0)
+            continue
+        while moment >= edge + (0.5e-6 if index % 2 == 0 else 1.5e-6):
+            edge += 0.5e-6 if index % 2 == 0 else 1.5e-6
+            sign, index = -sign, index + 1
+        state.append(sign * level)
+    return state
+
+
+def supply_ramp(time, ramp=2e-6):
+    return [VDD * min(1.0, moment / ramp) for moment in time]
+
+
+def powerup_columns(time, state, release):
+    supply = supply_ramp(time)
+    return {
+        "time": time,
+        "x": [VCM + value for value in state],
+        "vcm": [VCM] * len(time),
+        "hold": [level if moment < release else 0.0 for moment, level in zip(time, supply)],
+        "supply": supply,
+    }
+
+
+def kick_columns(time, state, pulses, offsets=(0.0, 0.0, 0.0)):
+    """Columns of kick.dat with HOLD high inside each (start, stop) of pulses.
+
+    While HOLD is high the states sit at VCM plus offsets (x, y, z).
+    """
+    def held(moment):
+        return any(start <= moment < stop for start, stop in pulses)
+
+    x = [VCM + (offsets[0] if held(moment) else value) for moment, value in zip(time, state)]
+    return {
+        "time": time,
+        "x": x,
+        "y": [VCM + (offsets[1] if held(moment) else 0.2 * value) for moment, value in zip(time, state)],
+        "z": [VCM + (offsets[2] if held(moment) else 0.3 * value) for moment, value in zip(time, state)],
+        "vcm": [VCM] * len(time),
+        "hold": [VDD if held(moment) else 0.0 for moment in time],
+        "supply": [VDD] * len(time),
+    }
+
+
 def ip_columns(state, time, bits=None, supply_current=0.5e-3, reference=10e-6):
     return {
         "time": time,
@@ -177,6 +226,31 @@ class BitErrors(unittest.TestCase):
             metrics.bit_errors(self.time, state, self.clock, [0.0] * len(state), VDD / 2, 5e-6, 40e-6)
 
 
+class PositiveFraction(unittest.TestCase):
+    def test_sine_spends_half_its_time_above_zero(self):
+        time = samples(stop=40e-6, step=5e-9)
+        wave = [math.sin(2 * math.pi * moment / 1.3e-6) for moment in time]
+        self.assertAlmostEqual(metrics.positive_fraction(time, wave, 5e-6), 0.5, delta=0.01)
+
+    def test_offset_sine_both_ways(self):
+        # sin above -0.5 for 2/3 of each period, above +0.5 for 1/3
+        time = samples(stop=40e-6, step=5e-9)
+        up = [0.5 + math.sin(2 * math.pi * moment / 1e-6) for moment in time]
+        down = [-0.5 + math.sin(2 * math.pi * moment / 1e-6) for moment in time]
+        self.assertAlmostEqual(metrics.positive_fraction(time, up, 5e-6), 2 / 3, delta=0.005)
+        self.assertAlmostEqual(metrics.positive_fraction(time, down, 5e-6), 1 / 3, delta=0.005)
+
+    def test_counts_from_the_start_only(self):
+        time = samples(stop=40e-6, step=5e-9)
+        wave = [1.0 if moment < 5e-6 else -1.0 for moment in time]
+        self.assertAlmostEqual(metrics.positive_fraction(time, wave, 5e-6), 0.0, places=6)
+
+    def test_record_ending_before_the_start_fails(self):
+        time = samples(stop=4e-6, step=5e-9)
+        with self.assertRaises(metrics.WaveformError):
+            metrics.positive_fraction(time, [1.0] * len(time), 5e-6)
+
+
 class Files(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -246,6 +320,7 @@ class Files(unittest.TestCase):
         figures = metrics.yield_figures(self.path("yield.dat"))
         self.assertEqual(figures["double_scroll"], 0)
         self.assertGreaterEqual(figures["crossings"], 6)
+        self.assertAlmostEqual(figures["x_positive_fraction"], 0.5, delta=0.02)
 
     def test_irregular_intervals_pass_the_criterion(self):
         # half periods of 0.5, 1.5, 0.5, 1.5 ... us: CV = 0.5, 34 crossings from 5 to 30 us
@@ -264,18 +339,112 @@ class Files(unittest.TestCase):
     def test_large_periodic_orbit_after_powerup_fails(self):
         time = samples(stop=45e-6, step=5e-9)
         state = [0.3 * math.sin(2 * math.pi * 0.4e6 * moment + 0.3) for moment in time]
-        write_wrdata(self.path("powerup.dat"), {"time": time, "x": [VCM + v for v in state], "vcm": [VCM] * len(time)})
+        write_wrdata(self.path("powerup.dat"), powerup_columns(time, state, release=15.3e-6))
         figures = metrics.powerup_figures(self.path("powerup.dat"))
         self.assertEqual(figures["double_scroll"], 0)
         self.assertEqual(figures["crossings"], 24)
         self.assertAlmostEqual(figures["x_peak_mv"], 300, delta=1)
+
+    def test_release_follows_the_hold_not_the_ramp(self):
+        time = samples(stop=45e-6, step=5e-9)
+        write_wrdata(self.path("powerup.dat"), powerup_columns(time, irregular(time), release=15.3e-6))
+        figures = metrics.powerup_figures(self.path("powerup.dat"))
+        self.assertAlmostEqual(figures["release_us"], 15.3, delta=0.01)
+
+    def test_hold_never_released_fails(self):
+        time = samples(stop=45e-6, step=5e-9)
+        write_wrdata(self.path("powerup.dat"), powerup_columns(time, irregular(time), release=50e-6))
+        with self.assertRaises(metrics.WaveformError):
+            metrics.powerup_figures(self.path("powerup.dat"))
 
     def test_command_line_prints_figures(self):
         write_wrdata(self.path(), ip_columns(self.state, self.time))
         result = subprocess.run([sys.executable, SCRIPT, "ip", self.folder], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-        self.assertEqual(names, ["crossings", "interval_cv", "startup_us", "bit_errors", "power_mw"])
+        self.assertEqual(names, ["crossings", "interval_cv", "startup_us", "bit_errors", "power_mw",
+                                 "x_positive_fraction"])
+
+
+class Kick(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "kick.dat")
+        self.time = samples(stop=40.05e-6, step=5e-9)
+
+    def kicked(self, after):
+        """Irregular oscillation, a 0.5 V kick of 60 ns at 20 us, then after(moment)."""
+        state = []
+        base = irregular(self.time)
+        for moment, value in zip(self.time, base):
+            if moment < 20e-6:
+                state.append(value)
+            elif moment < 20.06e-6:
+                state.append(0.5)
+            else:
+                state.append(after(moment, value))
+        return state
+
+    def figures(self, columns):
+        write_wrdata(self.path, columns)
+        return metrics.kick_figures(self.path)
+
+    def test_hold_and_recovery(self):
+        state = self.kicked(lambda moment, value: value)
+        figures = self.figures(kick_columns(self.time, state, [(20.06e-6, 23.06e-6)], offsets=(1e-3, -3e-3, 2e-3)))
+        self.assertEqual(figures["recovered"], 1)
+        self.assertEqual(figures["scroll_before"], 1)
+        self.assertEqual(figures["hold_pulses"], 1)
+        self.assertAlmostEqual(figures["x_kick_mv"], 500, delta=1)
+        self.assertAlmostEqual(figures["release_error_mv"], 3, delta=0.01)
+        self.assertAlmostEqual(figures["hold_after_kick_us"], 3.06, delta=0.01)
+        self.assertAlmostEqual(figures["interval_cv"], 0.5, delta=0.05)
+
+    def test_large_orbit_after_the_kick_fails(self):
+        state = self.kicked(lambda moment, value: 0.8 * math.sin(2 * math.pi * 0.4e6 * moment))
+        figures = self.figures(kick_columns(self.time, state, []))
+        self.assertEqual(figures["recovered"], 0)
+        self.assertEqual(figures["hold_pulses"], 0)
+        self.assertNotIn("release_error_mv", figures)
+
+    def test_window_ends_twenty_microseconds_after_the_kick(self):
+        early = self.kicked(lambda moment, value: value if moment < 29.5e-6 else 0.3 * math.sin(2 * math.pi * 0.4e6 * moment))
+        late = self.kicked(lambda moment, value: value if moment >= 29.5e-6 else 0.3 * math.sin(2 * math.pi * 0.4e6 * moment))
+        self.assertEqual(self.figures(kick_columns(self.time, early, []))["recovered"], 0)
+        self.assertEqual(self.figures(kick_columns(self.time, late, []))["recovered"], 1)
+
+    def test_rising_edges_after_the_first_release_are_counted(self):
+        state = self.kicked(lambda moment, value: value)
+        pulses = [(0.0, 15e-6), (20.06e-6, 23.06e-6), (38e-6, 41e-6)]
+        self.assertEqual(self.figures(kick_columns(self.time, state, pulses))["hold_pulses"], 2)
+
+    def test_truncated_run_fails(self):
+        state = self.kicked(lambda moment, value: value)
+        columns = kick_columns(self.time, state, [(20.06e-6, 23.06e-6)])
+        keep = sum(1 for moment in self.time if moment < 35e-6)
+        write_wrdata(self.path, {name: values[:keep] for name, values in columns.items()})
+        with self.assertRaises(metrics.WaveformError):
+            metrics.kick_figures(self.path)
+
+    def test_garbled_hold_fails(self):
+        state = self.kicked(lambda moment, value: value)
+        write_wrdata(self.path, kick_columns(self.time, state, [(20.06e-6, 23.06e-6)]))
+        with open(self.path) as handle:
+            lines = handle.readlines()
+        fields = lines[4200].split()
+        fields[5] = "1.8OO"
+        lines[4200] = " ".join(fields) + "\n"
+        with open(self.path, "w") as handle:
+            handle.writelines(lines)
+        with self.assertRaises(metrics.WaveformError):
+            metrics.kick_figures(self.path)
+
+    def test_missing_hold_column_fails(self):
+        state = self.kicked(lambda moment, value: value)
+        columns = kick_columns(self.time, state, [(20.06e-6, 23.06e-6)])
+        del columns["hold"]
+        with self.assertRaises(metrics.WaveformError):
+            self.figures(columns)
 
 
 if __name__ == "__main__":

@@ -2,14 +2,17 @@
 """Figures of the oscillator and the raw bits, read from ngspice wrdata files.
 
     python3 scripts/waveform_metrics.py ip DIR      whole IP: crossings, interval_cv, startup_us,
-                                                    bit_errors, power_mw
+                                                    bit_errors, power_mw, x_positive_fraction
     python3 scripts/waveform_metrics.py yield DIR   oscillator: double_scroll, crossings, interval_cv
+    python3 scripts/waveform_metrics.py core DIR    the same for the core alone
     python3 scripts/waveform_metrics.py powerup DIR the same from 15 to 45 us after a supply ramp,
-                                                    and x_peak_mv
+                                                    x_peak_mv and release_us
+    python3 scripts/waveform_metrics.py kick DIR    x kicked at 20 us: recovered, hold_pulses and more
 
-DIR defaults to $SIGNOFF_DIR. The decks write DIR/ip.dat, DIR/yield.dat or DIR/powerup.dat with
-`set wr_singlescale` and `set wr_vecnames`; ip.dat also holds isupply (current out of the
-supply) and iref (the reference current), both positive.
+DIR defaults to $SIGNOFF_DIR. The decks write DIR/ip.dat, DIR/yield.dat, DIR/core.dat, DIR/powerup.dat or
+DIR/kick.dat with `set wr_singlescale` and `set wr_vecnames`; ip.dat also holds isupply (current
+out of the supply) and iref (the reference current), both positive, and powerup.dat and kick.dat
+hold the HOLD pin and the supply.
 """
 
 import math
@@ -21,6 +24,9 @@ QUIET_EDGE = 10e-3
 EARLY_READ = 5e-9
 LATE_READ = 10e-9
 MIN_EACH_LEVEL = 5
+KICK_TIME = 20e-6
+RECOVERY_TIME = 20e-6
+RECOVERY_WINDOW = 10e-6
 
 
 class WaveformError(Exception):
@@ -210,6 +216,28 @@ def mean_between(time, values, start, stop):
     return total / (stop - start)
 
 
+def positive_fraction(time, values, start):
+    """Share of the time from start to the end of the record during which values is above zero."""
+    stop = time[-1]
+    if stop <= start:
+        raise WaveformError(f"positive fraction: the record ends at {stop * 1e6:.3f} us, "
+                            f"before {start * 1e6:.3f} us")
+    require_span(time, start, stop, "positive fraction")
+    above = 0.0
+    for index in range(1, len(time)):
+        t0, t1 = time[index - 1], time[index]
+        left, right = max(t0, start), t1
+        if right <= left:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if v0 > 0 and v1 > 0:
+            above += right - left
+        elif v0 > 0 or v1 > 0:
+            zero = t0 + (t1 - t0) * v0 / (v0 - v1)
+            above += max(0.0, zero - left) if v0 > 0 else max(0.0, right - max(zero, left))
+    return above / (stop - start)
+
+
 def ip_figures(path, start=5e-6, stop=40e-6):
     columns = read_wrdata(path, ["x", "vcm", "clk", "bit", "vdd", "isupply", "iref"])
     time = columns[next(iter(columns))]
@@ -226,6 +254,7 @@ def ip_figures(path, start=5e-6, stop=40e-6):
         "startup_us": startup_time(time, state) * 1e6,
         "bit_errors": bit_errors(time, state, columns["clk"], columns["bit"], threshold, start, stop),
         "power_mw": power * 1e3,
+        "x_positive_fraction": positive_fraction(time, state, start),
     }
 
 
@@ -246,17 +275,86 @@ def scroll_figures(time, state, start, stop):
 
 
 def yield_figures(path, start=5e-6, stop=30e-6):
-    return scroll_figures(*oscillator_state(path), start, stop)
-
-
-def powerup_figures(path, start=15e-6, stop=45e-6):
     time, state = oscillator_state(path)
     figures = scroll_figures(time, state, start, stop)
-    figures["x_peak_mv"] = 1e3 * max(abs(value) for moment, value in zip(time, state) if start <= moment <= stop)
+    figures["x_positive_fraction"] = positive_fraction(time, state, start)
     return figures
 
 
-MEASURES = {"ip": ip_figures, "yield": yield_figures, "powerup": powerup_figures}
+def core_figures(path):
+    return yield_figures(path)
+
+
+def hold_levels(columns):
+    """HOLD as booleans, high above half the supply at each sample."""
+    return [hold > 0.5 * supply for hold, supply in zip(columns["hold"], columns["supply"])]
+
+
+def first_release(columns):
+    """Index of the first sample at which HOLD is low with the supply within 10% of its peak."""
+    supply = columns["supply"]
+    full = 0.9 * max(supply)
+    for index, (high, level) in enumerate(zip(hold_levels(columns), supply)):
+        if level >= full and not high:
+            return index
+    raise WaveformError("hold: never released")
+
+
+def hold_pulses(columns):
+    """Rising edges of HOLD after its first release."""
+    held = hold_levels(columns)[first_release(columns):]
+    return sum(1 for earlier, later in zip(held, held[1:]) if later and not earlier)
+
+
+def peak_between(time, state, start, stop):
+    return max(abs(value) for moment, value in zip(time, state) if start <= moment <= stop)
+
+
+def powerup_figures(path, start=15e-6, stop=45e-6):
+    columns = read_wrdata(path, ["x", "vcm", "hold", "supply"])
+    time = columns[next(iter(columns))]
+    state = [x - vcm for x, vcm in zip(columns["x"], columns["vcm"])]
+    figures = scroll_figures(time, state, start, stop)
+    figures["x_peak_mv"] = 1e3 * peak_between(time, state, start, stop)
+    figures["release_us"] = 1e6 * time[first_release(columns)]
+    return figures
+
+
+def kick_figures(path, kick=KICK_TIME):
+    """Recovery after a kick on x at time kick.
+
+    recovered is the double-scroll criterion in the window that ends RECOVERY_TIME after the
+    kick. hold_pulses counts rising edges of HOLD after its first release. release_error_mv is
+    the largest offset of x, y or z' from VCM when the first hold after the kick lets go.
+    """
+    columns = read_wrdata(path, ["x", "y", "z", "vcm", "hold", "supply"])
+    time = columns[next(iter(columns))]
+    stop = kick + RECOVERY_TIME
+    require_span(time, 0.0, stop, "kick")
+    vcm = columns["vcm"]
+    state = [x - level for x, level in zip(columns["x"], vcm)]
+    held = hold_levels(columns)
+    before = scroll_figures(time, state, 5e-6, kick)
+    after = scroll_figures(time, state, stop - RECOVERY_WINDOW, stop)
+    figures = {
+        "recovered": after["double_scroll"],
+        "crossings": after["crossings"],
+        "interval_cv": after["interval_cv"],
+        "scroll_before": before["double_scroll"],
+        "hold_pulses": hold_pulses(columns),
+        "x_kick_mv": 1e3 * peak_between(time, state, kick, kick + 1e-6),
+    }
+    for index in range(1, len(time)):
+        if time[index] > kick and held[index - 1] and not held[index]:
+            offsets = [abs(columns[name][index - 1] - vcm[index - 1]) for name in ("x", "y", "z")]
+            figures["release_error_mv"] = 1e3 * max(offsets)
+            figures["hold_after_kick_us"] = 1e6 * (time[index] - kick)
+            break
+    return figures
+
+
+MEASURES = {"ip": ip_figures, "yield": yield_figures, "core": core_figures, "powerup": powerup_figures,
+            "kick": kick_figures}
 
 
 def main(arguments):
