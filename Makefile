@@ -1,17 +1,28 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IP_RUN := build/signoff/aegrng.sim.ip/spec/ip/tt
 
-.PHONY: test unit signoff pending ip clean
+.PHONY: test unit layout signoff pending ip long crossings layout-plot clean
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s scripts -p 'test_*.py'
 
-signoff:
+# the core, drawn by the kit's device generators
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl spice/core.sp spice/gm_cell.sp spice/gm_bias.sp spice/chua_diode.sp
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+	test -s $@
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -21,9 +32,22 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-ip:
+ip: layout
 	$(SIGNOFF) sim signoff/aegrng.toml ip --corner tt -j 1
 	cd scripts && $(PYTHON) plot_attractor.py ../$(IP_RUN)/ip.dat ../doc/attractor_tt.png
+
+# 200 us of the whole IP at each corner, for the time x spends above VCM
+long: layout
+	$(SIGNOFF) sim signoff/aegrng.toml ip --corner tt,ss,ff --at tstop=200u -j 3 --out build/long
+	$(PYTHON) scripts/record_runs.py long build/long doc/long_runs.md
+
+# each block's shortest bench once at the crossings of the ranges
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings.toml gm gmb diode xnet bias hold buffer slicer params --corner ss_reslow,ss_hot,ff_cold,tt_fixed -j $(JOBS) --out build/crossings
+	$(PYTHON) scripts/record_runs.py crossings build/crossings doc/crossings.md
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

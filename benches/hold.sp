@@ -11,9 +11,8 @@ aegrng hold control, window thresholds, load on x, power-up and re-arm holds
 vdd vdd 0 {vdd}
 vss vss 0 0
 xref iref vss iref_source
-vb b0 0 0
 
-xbias iref ibias ibuf ihold irearm idet vref vdd vss b0 b0 b0 b0 ia ixy izy ib idio ibrk bias_tree
+xbias iref ibias ibuf ihold irearm idet vref vdd vss bias_tree
 xload_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xload_buf ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 

@@ -1,4 +1,4 @@
-aegrng whole IP, 45 us at 1 MHz from x = VCM + 1 mV
+aegrng whole IP at 1 MHz from x = VCM + 1 mV, 45 us unless tstop is set
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.sp
 .include ../spice/gm_bias.sp
@@ -14,6 +14,7 @@ aegrng whole IP, 45 us at 1 MHz from x = VCM + 1 mV
 
 .param vdd=1.8
 .param x0=0.9 y0=0.9 z0=0.9
+.param tstop=45u
 
 vsupply vdd 0 {vdd}
 xref iref vss iref_source
@@ -30,6 +31,10 @@ rclock clock_source clk 1k
 
 xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
 
+* run length, read back in the control block
+vstop stop 0 {tstop}
+rstop stop 0 1meg
+
 * bit and hold loaded as by the health-test logic inputs
 xload bit vss vss vdd vdd bit_loaded sky130_fd_sc_hd__inv_1
 xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
@@ -39,17 +44,18 @@ xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 option reltol=1e-4
-save v(xdut.x) v(xdut.y) v(xdut.z) v(xdut.vcm) v(clk) v(bit) v(vdd) i(vsupply) i(v.xref.vcopy)
+save v(xdut.x) v(xdut.y) v(xdut.z) v(xdut.vcm) v(clk) v(bit) v(vdd) i(vsupply) i(v.xref.vcopy) v(stop)
 
 tran 0.1n 0.2n
 let vcm_op = v(xdut.vcm)[0]
+let run_stop = v(stop)[0]
 let x_start = vcm_op + 1m
 alterparam x0 = $&x_start
 alterparam y0 = $&vcm_op
 alterparam z0 = $&vcm_op
 reset
 
-tran 0.5n 45u 0 2n
+tran 0.5n $&run_stop 0 2n
 let x = v(xdut.x)
 let y = v(xdut.y)
 let z = v(xdut.z)
