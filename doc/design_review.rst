@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it by hand and by arithmetic on the normalised equations, and reported only
-faults they could show. A second reading of the plan added the cases P1 to P5. Each entry
-below names the configuration row or run that now covers it. Rows are in the project's sign-off
-configuration; a row marked pending is printed by CI until it is met.
+faults they could show. A second reading of the plan added the cases P1 to P5, a review of
+the first cut (its netlists, its sign-off run and its waveforms) added R12 to R18, and a review
+of the revised plan added R19 to R23. Each entry below names the configuration row or run that
+now covers it. Rows are in the project's sign-off configuration; a row marked pending is
+printed by CI until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +80,19 @@ configuration; a row marked pending is printed by CI until it is met.
      - At a gm/Id near 10, gm follows the tail current to the power 0.6, so the 16 codes give
        beta from 12.86 to 15.46, not 12 to 16.3.
      - margin
-     - gm_b runs near weak inversion; the range is stated as measured gm.
+     - gm_b keeps the unit's density at the mid code. Its tail line comes from a current DAC
+       whose mirror is stepped by B2 and B3, so the four quarters of the code range are scaled
+       copies and every step stays within 1 to 2.5% of gm (see R19).
      - rows beta_dac_low, beta_dac_high, beta_dac_monotonic, beta_dac_step_min and
        beta_dac_step_max
    * - R10
      - The plan's cell table gave the diode a negative entry, which under I = gm (In+ - In-)
        is a positive conductance, and nothing would oscillate.
      - cosmetic
-     - The table gives +72/7 g0 inside and +45/7 g0 outside, current into x.
-     - rows diode_inner_slope and diode_outer_slope
+     - The table gives +72/7 g0 inside and +45/7 g0 outside, current into x. The second cut
+       splits that into a loss of 18/7 g0 (gm_x) and the clipped term +27/7 g0 sat(x, E).
+     - rows diode_inner_slope, diode_outer_pos and diode_outer_neg, and the x node's a and b
+       (rows params_a and params_b)
    * - R11
      - On the normalised model, 0.2 mV of x-loop offset moves the ones fraction to 0.53, and
        the lag-1 autocorrelation lies between -0.1 and +0.27 across the beta band.
@@ -95,6 +101,88 @@ configuration; a row marked pending is printed by CI until it is met.
        each corner on the model, and the ones fraction over 30 mismatch samples in the datasheet.
      - row diode_breakpoint_symmetry and gm_zero_input now; the bits rows and the model's
        mismatch run are pending with the model
+   * - R12
+     - The core's damping near 10 MHz was trimmed at tt. Cells lagged by 2.2 to 3.4 ns, and
+       gm_a's x input and the diode's linear stage cancelled to 9/7 g0, so their delay
+       difference became capacitance on x (tau spread 5.3% at ss). At ss, -20 C the core stayed
+       in one scroll.
+     - blocking
+     - Rule 1: every linear term and the diode's V-I stage are counts of one unit of g0/7
+       (nfet_01v8_lvt w=0.42 l=3.3 at 2/3 uA) on one set of bias lines, and the x node takes
+       9 g0 from y, a loss of 18/7 g0 and the clipped term, with no large cancelling pair.
+     - rows params_alpha, params_beta, params_a, params_b, node_time_constants, then
+       low_voltage_yield
+   * - R13
+     - The res_high_po lead on Cz' (4.7 to 5.2 ns) did not track the lag of gm_zy and gm_b
+       (5.6 to 6.0 ns), and no fixed length served the three corners.
+     - blocking
+     - Rule 2: the lead is gone. A loss of 7 units on y (gm_yc) cancels the loop's lag as
+       beta (2 d / tau) g0, and tracks because every cell's lag scales with tau (d / tau from
+       0.036 to 0.040 over six corners).
+     - row params_loop_delay at every corner; the crossings record
+   * - R14
+     - x spent 68% of the run above VCM at tt, 97% at ff and 100% at ss, while the ideal
+       equations give 47%; the diode's two outer paths differed in structure.
+     - blocking (raw bits)
+     - Rules 1 to 3, both outer paths of one structure.
+     - x_positive_fraction printed by the ip and yield benches, and 200 us runs at each corner
+       recorded in the long-runs record (make long)
+   * - R15
+     - A supply dip or a kick after start-up can leave the core in the large periodic orbit
+       for good.
+     - margin
+     - A window detector on x (+-0.27 to +-0.38 V over corners) re-arms the hold for 2 to 4 us.
+     - rows kick_recovery and kick_hold_pulses (0.5 V kick through a MIM), and the hold
+       bench's window and timing figures
+   * - R16
+     - vcm_buffer held the stability bench's 0 V probe, an ideal element in a product cell.
+     - cosmetic
+     - The probe is gone; the stability bench splits the net in its own copy of the netlist.
+     - row buffer_stability (command bench), and scripts/test_buffer_stability.py
+   * - R17
+     - The ones fraction against an input shift of f(x) falls off a cliff between 2.25 and
+       2.5 mV.
+     - blocking (raw bits)
+     - x-loop offset budget of 3 sigma at most 2 mV as an input shift of f(x).
+     - row x_loop_offset (30 samples, 3 sigma, tt), then the model's 30-sample ones fraction
+   * - R18
+     - The first cut drew 1.012 mW against 1.1 mW, with no room for rule 1.
+     - margin
+     - Rule 4's x node: 171 units of g0/7 in all.
+     - row power
+   * - R19
+     - At the unit's density gm follows the tail current to the power 0.49 to 0.58, so a DAC
+       over 0.84 to 1.14 of the current gives only 0.90 to 1.08 of gm, and no linear DAC meets
+       both the range and the 2.5% step.
+     - blocking (DAC rows)
+     - The unit's density at the mid code; B[1:0] add stacks of tail fingers to a base of six,
+       B2 and B3 step the mirror into gm_b's tail diode (34 in, 33 + 6 + 13 + 2 out).
+     - rows beta_dac_low, beta_dac_high, beta_dac_monotonic, beta_dac_step_min and
+       beta_dac_step_max at every corner
+   * - R20
+     - A core that cycles between hold and release gives 0101... while held, which passes
+       both health tests.
+     - blocking (health test)
+     - HOLD leaves the IP as a pin, high while the states are held.
+     - row kick_hold_pulses; the health-test logic, which ignores bits while HOLD is high and
+       faults on any re-arm, is pending
+   * - R21
+     - A 1% symmetry allowance moves the time above zero to about 0.51.
+     - margin
+     - E+ and E- within 0.1%, outer conductances within 0.5%, statically and dynamically.
+     - rows diode_breakpoint_symmetry, diode_outer_symmetry, params_breakpoints and
+       params_outer, and the triangle row diode_dynamic
+   * - R22
+     - A symmetric +-0.35 ns residual allows too much lead.
+     - margin
+     - Residual between 0.175 ns of lead and 0.35 ns of lag.
+     - row params_loop_delay
+   * - R23
+     - The offset conversion was stated without its region.
+     - cosmetic
+     - The parameters bench converts a current error into x by 72/7 g0, valid inside the
+       breakpoints, and says so.
+     - row x_loop_offset; the model's mismatch run is the final judge (pending)
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and
