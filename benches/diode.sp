@@ -68,21 +68,21 @@ foreach level 0.8 1.0
     let fold_low = v(xdut.f2)
   end
   set fold_low = "$&fold_low"
-  foreach dev xt xm3c xm3 xm4c xm4 xrt xrm xrs
+  foreach dev xt xts xm3c xm3 xm4c xm4 xrm xrk
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin < $least
       set least = "$&margin"
       set worst = "$dev at $level"
     end
   end
-  foreach dev xm1 xm2
+  foreach dev xm1 xm2 xtx xty
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     if margin < $least
       set least = "$&margin"
       set worst = "$dev at $level"
     end
   end
-  foreach dev xp1 xp2 xc1 xc2 xrp xrc
+  foreach dev xp1 xp2 xc1 xc2 xrp xrc xtf xtc xrb
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
     if margin < $least
       set least = "$&margin"

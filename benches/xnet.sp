@@ -72,6 +72,10 @@ echo "xnet_ebrk_neg_mv = $&xnet_ebrk_neg_mv"
 let estep = (ebrk_pos - ebrk_neg)/2/0.0005
 let first = floor(estep + 20)
 let last = floor(2.3*estep)
+* the sweep ends 240 steps from vcm
+if last > 240
+  let last = 240
+end
 let neg_first = 240 - last
 let neg_last = 240 - first
 let pos_first = 240 + first
