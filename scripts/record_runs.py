@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Tables of the figures of a `signoff sim` run folder, for the records in doc/.
 
-    python3 scripts/record_runs.py long RUN OUTPUT        200 us runs, x_positive_fraction judged
-    python3 scripts/record_runs.py crossings RUN OUTPUT   block benches at the crossing corners
+    python3 scripts/record_runs.py long OUTPUT RUN...        200 us runs, x_positive_fraction judged
+    python3 scripts/record_runs.py crossings OUTPUT RUN...   block benches at the crossing corners
 
 Figures are read from the logs that each run leaves (run.log, post.log, command.log), as the
 'name = number' lines that signoff reads. Each figure that a row of signoff/aegrng.toml or
@@ -112,13 +112,16 @@ def table(results, rows, extra):
 
 
 def main(arguments):
-    if len(arguments) != 3 or arguments[0] not in ("long", "crossings"):
+    if len(arguments) < 3 or arguments[0] not in ("long", "crossings"):
         print(__doc__, file=sys.stderr)
         return 2
-    kind, run, output = arguments
+    kind, output, runs = arguments[0], arguments[1], arguments[2:]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
-        results = read_run(run)
+        results = {}
+        for run in runs:
+            for bench, by_corner in read_run(run).items():
+                results.setdefault(bench, {}).update(by_corner)
         rows = read_rows([os.path.join(root, "signoff", name)
                           for name in ("aegrng.toml", "aegrng.limits.toml")])
     except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
@@ -127,7 +130,7 @@ def main(arguments):
     extra = {"x_positive_fraction": POSITIVE_FRACTION + ("R14",)} if kind == "long" else {}
     title = {"long": "Long runs of the whole IP", "crossings": "Block benches at the crossings"}[kind]
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    text = (f"# {title}\n\nWritten by scripts/record_runs.py from the run folder {run} "
+    text = (f"# {title}\n\nWritten by scripts/record_runs.py from the run folders {', '.join(runs)} "
             f"({stamp}); each value is judged against the row of the project's configuration "
             f"that bounds it, where one does.\n\n{table(results, rows, extra)}\n")
     with open(output, "w") as handle:

@@ -51,3 +51,47 @@ Failures met while building the first cut, each with its cause and the fix that 
 **The offset bench's swap hold was 1.8 V at ss.** It now follows vdd.
 
 **slicer_swap reported wrong bits at ff.** Under a 0.5 ns step limit and the default truncation tolerance, the latch regenerated the wrong way in simulation, which a finer step confirmed as numerical. The deck sets trtol=1.
+
+## Second cut: transconductor unit and bias
+
+**A unit of g0/14 loaded y with 1.9 pF of gates.** At 1/3 uA a finger and gm/Id near 8.6 the lvt input had to be w=0.42, l=6.5, about 8.5 fF a unit, and y carries about 220 unit inputs. Gate capacitance per unit of gm grows with L squared at a fixed gm/Id, so the unit is now g0/7 at 2/3 uA (l=3.3, 4.5 fF a unit), which also makes every ratio of the core an integer count (63, 18, 27, 7, 28, 25 and 7).
+
+**Fingers drawn as nf=n moved with the corner.** The kit shifts the threshold by total width and picks the model bin by it, so one device of n fingers carried 7% more current a finger at ss and 4% less at ff than n separate fingers. Every device is now one kit finger repeated with m=, which matches separate fingers at every corner.
+
+**The systematic offset was -83 to -152 uV.** The mirror's diode side sat at the load's gate voltage while the output sat at VCM, and a lift on the diode side alone left the mirror cascode drains apart. Equal res_high_po lifts on both halves, shortened by the 0.77 um their contact heads are worth, hold every cell within +-47 uV.
+
+**Shortening the input did not shorten the lag to a quarter.** With the input at l=3.3 the fold and mirror poles dominate, and each cell lags 1.9 ns at tt (d/tau 0.036 to 0.040 over six corners). A loss of 7 units on y cancels the y-z' loop's lag, with a residual of -0.12 to +0.27 ns.
+
+**A linear beta DAC cannot meet both its range and its step.** gm follows the tail current to a power of 0.49 at the unit's density, so 0.85 to 1.12 of gm needs 0.72 to 1.26 of the current, and a linear DAC then has a first step of 2.6 to 2.7% of gm. B[1:0] now add stacks of tail fingers to a base of six, and B2 and B3 step the mirror into gm_b's tail diode, so each quarter of the code range is a scaled copy. A first try with B3 alone stepping the mirror gave steps up to 2.9%, because a stack of four carries 17% more than a quarter finger; b1 is now two stacks of four, so it is exactly twice b0.
+
+## Second cut: Chua diode
+
+**A limiter between the fold cascode and the mirror had no headroom.** Its gate needed one lvt gate-source voltage over a source near 1 V, which put its replica above the pfet sources and pushed the cascode out of saturation; at 1.62 V there was no room at all.
+
+**Cutting off the fold current made a true saturation but a slow one.** With each side's fold current short of the input's peak current, the starved fold node had to fall about 0.9 V before the input device went into triode, so the breakpoint lagged 12 to 45 ns (triangle error 19 to 77 mV). Native clamps between the two fold nodes now take the excess of the starved side from the other side, so the node moves 0.2 to 0.35 V.
+
+**The two outer slopes differed by 8 to 15% of the inner slope.** Beyond the breakpoints the output is +-(2J - I_T), the tail node follows the pair's common mode, and the tail's output conductance adds -g_t |x| / 2. A run with an ideal tail gave equal outer slopes (24.8 uS each) and breakpoints within 0.12%. Long tail fingers were not enough in this kit (4 to 6 uS at l = 8), so the tail gate is now set by a replica of the pair, and I_T moves 0.03 uA over +-100 mV.
+
+**Both outer slopes were about 25 uS.** The starved side's cascode still conducted in weak inversion, and its current counts twice at x. A deeper clamp took both slopes to 1.2 and 1.6 uS at tt, at the cost of the knee's speed.
+
+**The clamps conducted at rest when hot.** Their gate was a fixed resistor drop below the replica fold node while the native threshold falls with temperature, and the inner slope fell to 122 uS at ff. The gate now comes from a native replica diode at a fixed current, and the inner slope at ff is 148 uS.
+
+## Second cut: whole oscillator
+
+**The second-cut core stays in one scroll at every corner.** With every block of the second cut, the whole IP at tt, ss and ff and the mid code runs a single scroll around the positive outer equilibrium (x from 20 to 83 mV at tt), and no code from 0 to 6 gives a double scroll at tt. The parameters bench at tt finds the static figures close to their budgets (alpha 9.00, beta_eff 14.41, a -1.124, b -0.730, y-z' loop residual 0.09 ns), so the cause is dynamic: the diode's knee lags the dc curve by 3.8 ns at +E and 5.6 ns at -E (0.08 to 0.11 tau), and every cross term lags 1.9 ns. On the normalised equations, a knee delay of 0.05 tau still leaves a double scroll, 0.08 tau does not, and a lag of 0.015 tau on both terms of the x-y loop (gm_a and gm_xy) already locks the core in one scroll; series leads of 1 to 2.5 ns on all three capacitors did not restore the double scroll in the transistor run. The first cut, whose diode lagged about 3.7 ns, kept its double scroll at tt only. The next cut needs a knee under about 2 ns and a lead for the x-y loop that tracks the cells' lag.
+
+**The x-loop offset is 3 sigma 11.7 mV against 2 mV.** The mirror and cascode fingers of the unit are w=0.42 l=0.5 and l=1, much smaller than the input, and their mismatch dominates (29 of 30 samples at tt; one sample's triangle fit did not converge).
+
+**The dc sweep of the whole IP did not converge with x held far from VCM.** The parameters bench takes the x node's dc curve from a ramp of 10 mV/us instead, and removes the displacement current with the node's 1 kHz capacitance.
+
+## Hold control and buffer
+
+**An lvt detector pair had no headroom at the low threshold.** Its sources fell near 0 V at ss with x 0.3 V below VCM. The pair is now native nfets, whose sources stay near their gates.
+
+**The window was -45 / +469 mV.** The short lvt pfet mirror copied unevenly over its output swing. Mirror devices of w=8 l=1.8 give 272 to 377 mV at every corner and crossing.
+
+**At ss a 0.5 V kick gives no HOLD pulse.** x stays outside the window for about 20 ns, while the detector needs about 60 ns, so it does not trip, and the core returns to its single scroll by itself. The detector is kept slow on purpose, because every re-arm after the first release will set the health test's sticky fault.
+
+**A fixed-IREF case written with .if/.else broke the kit's parameter substitution.** The bias bench now always has both sources, weighted by fixed_iref.
+
+**The buffer's loop-break probe sat inside the cell.** The stability bench now copies the netlist, moves every gate on the shunt gate's net behind a 0 V probe in the copy, and fails when it finds no such gate.
