@@ -763,7 +763,7 @@ box values 0 0 0 0
 set mim_columns 6
 set floorplan {
     a 92 {vss vdd vtn vbp vcp vcn x y z vcm hold hold_n}
-        {hold_switches {gm_cells {{a 63 y vcm x vtn}}} {gm_cells {{x 18 vcm x x vtn} {xy 7 x y y vtn} {yc 7 vcm y y vtn}}}}
+        {hold_switches {gm_cells {{a 63 y vcm x vtn}}} {gm_cells {{x 18 vcm x x vtn} {xy 7 x y y vtn} {yc 3 vcm y y vtn}}}}
         {x}
     b 108 {vss vdd vtn vtb vbp vcp vcn x y z vcm ibias b0 b1 b2 b3}
         {gm_bias chua_diode {gm_cells {{b 25 vcm y z vtb} {zy 28 z vcm y vtn}}}}

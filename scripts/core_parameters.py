@@ -33,6 +33,7 @@ RAMP_TOP = 0.092
 LOW_HZ = 1e3
 HIGH_HZ = 10e6
 DELAY_WINDOW = 0.015
+OUTER_FOCUS = complex(0.185, 3.047)
 NGSPICE_MINUTES = 20
 
 
@@ -169,6 +170,38 @@ def diode_delays(transient, sweep, ebrk_pos, ebrk_neg):
     return delays
 
 
+def focus_growth(alpha, beta, slope, loss_y, loss_z, tau, delays, guess):
+    """Root near guess of the linearised core, in units of 1/tau of y.
+
+    The x node has the slope alpha g0 (1 + slope) of the region (b outside the breakpoints),
+    every cross term lags by its own delay (in tau), and y and z' carry their extra losses.
+    Each node's own time constant scales its row.
+    """
+    def characteristic(s):
+        lag = {pair: cmath.exp(-s * delay) for pair, delay in delays.items()}
+        matrix = [
+            [-alpha * (1.0 + slope) / tau["x"], alpha * lag[("x", "y")] / tau["x"], 0.0],
+            [lag[("y", "x")] / tau["y"], -(1.0 + loss_y) / tau["y"], 4.0 * lag[("y", "z")] / tau["y"]],
+            [0.0, -(beta / 4.0) * lag[("z", "y")] / tau["z"], -loss_z / tau["z"]],
+        ]
+        a = [[(s if row == column else 0.0) - matrix[row][column] for column in range(3)] for row in range(3)]
+        return (a[0][0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1])
+                - a[0][1] * (a[1][0] * a[2][2] - a[1][2] * a[2][0])
+                + a[0][2] * (a[1][0] * a[2][1] - a[1][1] * a[2][0]))
+
+    s = guess
+    for _ in range(60):
+        value = characteristic(s)
+        step = 1e-7
+        slope_s = (characteristic(s + step) - value) / step
+        if slope_s == 0:
+            break
+        s -= value / slope_s
+    if abs(characteristic(s)) > 1e-6 * max(1.0, abs(s) ** 3):
+        raise ParameterError("focus growth: no root found near the outer focus")
+    return s
+
+
 def small_signal_figures(low, high, omega_high):
     """Normalised figures from the transadmittances.
 
@@ -205,6 +238,12 @@ def small_signal_figures(low, high, omega_high):
     # a static loss on y cancels loop lag as -beta (d / tau) g0 does
     delay_zy, delay_b = delay(("y", "z")), delay(("z", "y"))
     residual = delay_zy + delay_b - lead_z - loss_y * tau["y"] / beta_eff
+
+    # growth of the outer focus with every lag, in units of 1/tau of y (0.185 ideal)
+    delays = {("x", "y"): delay(("x", "y")) / tau["y"], ("y", "x"): delay(("y", "x")) / tau["y"],
+              ("y", "z"): (delay_zy - lead_z) / tau["y"], ("z", "y"): delay_b / tau["y"]}
+    relative = {node: value / tau["y"] for node, value in tau.items()}
+    growth = focus_growth(gain_xy / g0, beta_eff, B_SLOPE, loss_y, loss_z, relative, delays, OUTER_FOCUS)
     return {
         "g0_us": g0 * 1e6,
         "alpha": gain_xy / g0,
@@ -226,6 +265,7 @@ def small_signal_figures(low, high, omega_high):
         "delay_b_ns": delay_b * 1e9,
         "lead_z_ns": lead_z * 1e9,
         "loop_delay_ns": residual * 1e9,
+        "outer_growth": growth.real,
     }
 
 

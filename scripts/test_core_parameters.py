@@ -130,6 +130,19 @@ class SmallSignal(unittest.TestCase):
         figures = parameters.small_signal_figures(low, high, 2 * math.pi * 10e6)
         self.assertAlmostEqual(figures["loop_delay_ns"], 0.0, places=6)
 
+    def test_ideal_outer_focus(self):
+        low, high = admittances()
+        figures = parameters.small_signal_figures(low, high, 2 * math.pi * 10e6)
+        self.assertAlmostEqual(figures["outer_growth"], 0.1854, places=3)
+
+    def test_loss_on_y_damps_the_outer_focus(self):
+        low, high = admittances(loss_y=0.3)
+        damped = parameters.small_signal_figures(low, high, 2 * math.pi * 10e6)["outer_growth"]
+        low, high = admittances(lag_zy=1e-9, lag_b=1e-9)
+        lagged = parameters.small_signal_figures(low, high, 2 * math.pi * 10e6)["outer_growth"]
+        self.assertLess(damped, 0.1)
+        self.assertGreater(lagged, 0.25)
+
     def test_unequal_capacitance_spreads_tau(self):
         low, high = admittances(cz=2.2e-12)
         figures = parameters.small_signal_figures(low, high, 2 * math.pi * 10e6)

@@ -14,10 +14,11 @@ xdiode x vcm vtn vbp vcp vcn vdd vss chua_diode
 * y node: x - y + 4 z'
 xgm_xy x y y vtn vbp vcp vcn vdd vss gm_cell n=7
 xgm_zy z vcm y vtn vbp vcp vcn vdd vss gm_cell n=28
-* Every cell lags by about 0.038 tau, and the two in the y-z' loop turn that into a
-* negative conductance of beta (2 d / tau) g0 on y. A loss of the same units cancels it,
-* and tracks because the lag scales with tau at every corner.
-xgm_yc vcm y y vtn vbp vcp vcn vdd vss gm_cell n=7
+* Every cell lags by about 0.038 tau. In the y-z' loop that lag is a negative conductance on
+* y, while the lag of the x-y loop adds damping at the outer foci (linearised core).
+* Three units of loss on y sit in the middle of the range that keeps the double scroll at
+* tt, ss and ff (two to four units; one gives a periodic orbit and seven one scroll).
+xgm_yc vcm y y vtn vbp vcp vcn vdd vss gm_cell n=3
 
 * z' node: -(beta/4) y, beta set by the code through gm_b's tail
 xgm_b vcm y z vtb vbp vcp vcn vdd vss gm_cell n=25
