@@ -1,5 +1,5 @@
 # integrating capacitor units, as in the core netlist
-set mim_units [dict create x 41 y 45 z 52]
+set mim_units [dict create x 41 y 45 z 53]
 
 # chua diode sizes, as in its netlist
 set diode [dict create n 27 tail_fingers 30 fold_fingers 35 load_fingers 11 clamp_fingers 2 \

@@ -40,8 +40,8 @@ xmp_ref pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=5 nf=50 ad=3.625 as=3
 * 2 uA, 50 units each, matched to the diode
 xmp_bias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=5 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
 xmp_buf ibuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=5 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
-* 1 uA, 25 units, into the window detector's diode
-xmp_det idet pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=5 nf=25 ad=1.885 as=1.885 pd=20.54 ps=20.54
+* 4 uA, 100 units, into the window detector's diode
+xmp_det idet pgate vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 nf=100 ad=7.25 as=7.25 pd=82.16 ps=82.16
 * 0.8 uA, 20 units each, charge the two hold timers and stop once they are full
 xmp_hold ihold pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 nf=20 ad=1.45 as=1.45 pd=16.32 ps=16.32
 xmp_rearm irearm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 nf=20 ad=1.45 as=1.45 pd=16.32 ps=16.32

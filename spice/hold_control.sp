@@ -3,19 +3,19 @@
 .subckt hold_control x vcm ihold irearm idet hold hold_n vdd vss
 
 * detector bias
-* every nfet is the same 2/2 two-finger instance at 0.5 uA, so the ratios hold in every kit bin
+* every nfet is the same 2/2 two-finger instance at 2 uA, so the ratios hold in every kit bin
 xmn_det1 idet idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmn_det2 idet idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * window detector
 * A degenerated pair compares x with vcm, and only the vcm side's current is sensed: it falls
-* below 1 uA when x is 0.3 V high and rises above 3 uA when x is 0.3 V low. Native devices
+* below 4 uA when x is 0.3 V high and rises above 12 uA when x is 0.3 V low. Native devices
 * keep both sources near the inputs, so the x side has headroom from 0.1 V to the supply.
-* x sees one small gate and nothing else. The detector takes about 60 ns to trip, so a
-* spike that the core itself brings back within 20 ns passes unseen.
+* x sees one small gate and nothing else. The detector trips within 25 to 30 ns, so even a
+* kick that the core brings back by itself within a few tens of ns re-arms the hold once.
 xmn_pair_x vdd x side_x vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_pair_vcm sense vcm side_vcm vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 uA tails
+* 8 uA tails
 xmn_tail_x1 side_x idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmn_tail_x2 side_x idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmn_tail_x3 side_x idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
@@ -24,27 +24,15 @@ xmn_tail_vcm1 side_vcm idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29
 xmn_tail_vcm2 side_vcm idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmn_tail_vcm3 side_vcm idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmn_tail_vcm4 side_vcm idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* degeneration, 1 uA at 0.3 V less the pair's own share
+* degeneration, 4 uA at 0.3 V less the pair's own share
 * units of the band-gap resistor, so the window is a resistor ratio over corners
 xr_window1 side_x window_1 vss sky130_fd_pr__res_high_po w=1 l=45
 xr_window2 window_1 window_2 vss sky130_fd_pr__res_high_po w=1 l=45
 xr_window3 window_2 window_3 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window4 window_3 window_4 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window5 window_4 window_5 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window6 window_5 window_6 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window7 window_6 window_7 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window8 window_7 window_8 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window9 window_8 window_9 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window10 window_9 window_10 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window11 window_10 window_11 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window12 window_11 window_12 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window13 window_12 window_13 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window14 window_13 window_14 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window15 window_14 window_15 vss sky130_fd_pr__res_high_po w=1 l=45
-xr_window16 window_15 side_vcm vss sky130_fd_pr__res_high_po w=1 l=45
+xr_window4 window_3 side_vcm vss sky130_fd_pr__res_high_po w=1 l=45
 
 * current comparators
-* the sensed current, halved, against 0.5 uA (x too high) and 1.5 uA (x too low)
+* the sensed current, halved, against 2 uA (x too high) and 6 uA (x too low)
 * low-threshold pfets keep the sense node well above side_vcm at 1.62 V, -20 C, and their
 * length keeps the halved copies within a few percent over the output swing
 xmp_sense1 sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
