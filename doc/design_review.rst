@@ -116,10 +116,13 @@ printed by CI until it is met.
      - The res_high_po lead on Cz' (4.7 to 5.2 ns) did not track the lag of gm_zy and gm_b
        (5.6 to 6.0 ns), and no fixed length served the three corners.
      - blocking
-     - Rule 2: the lead is gone. A loss of 7 units on y (gm_yc) cancels the loop's lag as
-       beta (2 d / tau) g0, and tracks because every cell's lag scales with tau (d / tau from
-       0.036 to 0.040 over six corners).
-     - row params_loop_delay at every corner; the crossings record
+     - Rule 2: the lead is gone. Every cell's lag scales with tau (d / tau from 0.036 to 0.040
+       over six corners), and a loss on y made of the same unit (gm_yc) takes out the loop's
+       negative damping. Seven units would cancel the y-z' loop's lag alone, but the x-y loop's
+       lag adds damping at the outer foci, so three units are used (the double scroll holds at
+       tt, ss and ff from two to four).
+     - row params_loop_delay (pending: its figure counts the y-z' loop alone) and the figure
+       params.outer_growth at every corner; the crossings record
    * - R14
      - x spent 68% of the run above VCM at tt, 97% at ff and 100% at ss, while the ideal
        equations give 47%; the diode's two outer paths differed in structure.
@@ -131,7 +134,8 @@ printed by CI until it is met.
      - A supply dip or a kick after start-up can leave the core in the large periodic orbit
        for good.
      - margin
-     - A window detector on x (+-0.27 to +-0.38 V over corners) re-arms the hold for 2 to 4 us.
+     - A window detector on x (-0.44 to -0.38 V and +0.26 to +0.36 V over corners) trips within
+       30 ns and re-arms the hold for 2.3 to 4.2 us.
      - rows kick_recovery and kick_hold_pulses (0.5 V kick through a MIM), and the hold
        bench's window and timing figures
    * - R16

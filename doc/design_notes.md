@@ -95,3 +95,9 @@ Failures met while building the first cut, each with its cause and the fix that 
 **A fixed-IREF case written with .if/.else broke the kit's parameter substitution.** The bias bench now always has both sources, weighted by fixed_iref.
 
 **The buffer's loop-break probe sat inside the cell.** The stability bench now copies the netlist, moves every gate on the shunt gate's net behind a 0 V probe in the copy, and fails when it finds no such gate.
+
+**Seven units of loss on y left the core in one scroll at every corner.** Seven units cancel the lag of the y-z' loop alone, as rule 2 asks, but every cross term lags, and on the linearised core the x-y loop's lag adds damping at the outer foci: with all cross terms 0.038 tau late, seven units leave the outer focus growing at 0.08 per tau against 0.185 for the ideal equations. The core alone at tt gave a periodic orbit with one unit, a double scroll with two to five and one scroll with seven; at ss and ff two to four units all gave a double scroll. Three units are kept, and the whole IP then holds the double scroll at tt, ss and ff with no bit errors. The parameters bench now prints the outer focus growth from the measured gains, losses and delays (0.25 at tt and 0.24 at ss), and its y-z' loop residual of 2.0 ns, which counts that loop alone, stays outside its row.
+
+**The window detector missed a 0.5 V kick at tt and ff.** With the core at three units of y loss, x came back inside the window within about 20 ns, while the detector needed 60 to 80 ns, so HOLD did not pulse. The detector now runs at four times its current with a quarter of the degeneration, which keeps the window at about 0.3 V and trips in 24 to 30 ns.
+
+**The drawn core does not work as the schematic does.** Its extracted netlist (4,112 devices and 1,473 capacitors) gives node totals of 3.3, 2.7 and 2.5 pF and cell lags of 4.7 to 7.7 ns at tt, against 2.0 pF and 1.9 ns on the schematic, because every cell's fold and mirror nodes run along long metal2 tracks of a row-based floorplan of 42,319 um2. The core alone on it had not finished 30 us of simulation after 10 minutes. The IP's configuration therefore stays on the schematic core until a compact layout exists.
