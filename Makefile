@@ -38,13 +38,13 @@ ip: layout
 
 # 200 us of the whole IP at each corner, for the time x spends above VCM
 long: layout
-	$(SIGNOFF) sim signoff/aegrng.toml ip --corner tt,ss,ff --at tstop=200u -j 3 --out build/long
+	-$(SIGNOFF) sim signoff/aegrng.toml ip --corner tt,ss,ff --at tstop=200u -j 3 --out build/long
 	$(PYTHON) scripts/record_runs.py long doc/long_runs.md build/long
 
 # each block's shortest bench once at the crossings of the ranges
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings/aegrng.toml gm gmb diode xnet bias hold buffer slicer params --corner ss_reslow,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/crossings
-	$(SIGNOFF) sim signoff/crossings/aegrng.toml bias --corner tt --at fixed_iref=1 -j 1 --out build/crossings_fixed
+	-$(SIGNOFF) sim signoff/crossings/aegrng.toml gm gmb diode xnet bias hold buffer slicer params ip --corner ss_reslow,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/crossings
+	-$(SIGNOFF) sim signoff/crossings/aegrng.toml bias --corner ss,ff --at fixed_iref=1 -j 2 --out build/crossings_fixed
 	$(PYTHON) scripts/record_runs.py crossings doc/crossings.md build/crossings build/crossings_fixed
 
 layout-plot: layout

@@ -272,21 +272,21 @@ foreach common 0.873 0.927
     end
   end
 end
-foreach dev xtd xpsink xcsink xnd xdf xd3 xbd
+foreach dev xtd xpsink xcsink xnd xdf xbd
   let margin = abs(@m.xbias.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   if margin < $least
     set least = "$&margin"
     set worst = "xbias $dev"
   end
 end
-foreach dev xts xpsinkc xcsinkc xdfc xd3c xbs
+foreach dev xts xpsinkc xcsinkc xdfc xbs
   let margin = abs(@m.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < $least
     set least = "$&margin"
     set worst = "xbias $dev"
   end
 end
-foreach dev xpd xpdc xcd xnsrc xnsrcc xdp xdpc xop xopc
+foreach dev xpd xpdc xcd xnsrc xnsrcc xdp xdpc xop xopc xo3 xo3c
   let margin = abs(@m.xbias.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < $least
     set least = "$&margin"

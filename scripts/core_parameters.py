@@ -133,11 +133,11 @@ def ramp_delay(samples, sweep, rate):
         return sum((value - mean) ** 2 for value in shifted)
 
     step = 0.05e-9
-    candidates = [index * step for index in range(-60, 201)]
+    candidates = [index * step for index in range(-100, 501)]
     scores = [error(delay) for delay in candidates]
     best = scores.index(min(scores))
     if best in (0, len(candidates) - 1):
-        raise ParameterError("ramp delay: best fit at the edge of the search, -3 to +10 ns")
+        raise ParameterError("ramp delay: best fit at the edge of the search, -5 to +25 ns")
     low, high = candidates[best - 1], candidates[best + 1]
     ratio = (math.sqrt(5.0) - 1.0) / 2.0
     for _ in range(40):

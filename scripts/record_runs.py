@@ -102,9 +102,13 @@ def table(results, rows, extra):
                 else:
                     cells.append(f"{value:.4g}")
             if bound:
-                low = "" if bound[0] is None else f"{bound[0]:g}"
-                high = "" if bound[1] is None else f"{bound[1]:g}"
-                limit = f"{low} to {high}" + (f" ({bound[2]})" if len(bound) > 2 else "")
+                if bound[0] is None:
+                    limit = f"at most {bound[1]:g}"
+                elif bound[1] is None:
+                    limit = f"at least {bound[0]:g}"
+                else:
+                    limit = f"{bound[0]:g} to {bound[1]:g}"
+                limit += f" ({bound[2]})" if len(bound) > 2 else ""
             else:
                 limit = ""
             lines.append(f"| {key} | " + " | ".join(cells) + f" | {limit} |")
@@ -129,8 +133,16 @@ def main(arguments):
         return 1
     extra = {"x_positive_fraction": POSITIVE_FRACTION + ("R14",)} if kind == "long" else {}
     title = {"long": "Long runs of the whole IP", "crossings": "Block benches at the crossings"}[kind]
+    scope = {
+        "long": "The whole IP (schematic core) ran 200 us at tt, ss and ff from x = VCM + 1 mV at the "
+                "mid code; x_positive_fraction is the time above VCM from 5 us to the end.",
+        "crossings": "Corners: ss with res low (ss_reslow), ss at 85 C (ss_hot), ff at 1.62 V and -20 C "
+                     "(ff_cold), each block's bench and the whole IP on the schematic core, mismatch rows "
+                     "left out; and a fixed 10 uA IREF at ss and ff on the bias bench alone, because the "
+                     "other benches take their bias from band gap over res_high_po.",
+    }[kind]
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    text = (f"# {title}\n\nWritten by scripts/record_runs.py from the run folders {', '.join(runs)} "
+    text = (f"# {title}\n\n{scope} Written by scripts/record_runs.py from the run folders {', '.join(runs)} "
             f"({stamp}); each value is judged against the row of the project's configuration "
             f"that bounds it, where one does.\n\n{table(results, rows, extra)}\n")
     with open(output, "w") as handle:
