@@ -101,3 +101,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 **The window detector missed a 0.5 V kick at tt and ff.** With the core at three units of y loss, x came back inside the window within about 20 ns, while the detector needed 60 to 80 ns, so HOLD did not pulse. The detector now runs at four times its current with a quarter of the degeneration, which keeps the window at about 0.3 V and trips in 24 to 30 ns.
 
 **The drawn core does not work as the schematic does.** Its extracted netlist (4,112 devices and 1,473 capacitors) gives node totals of 3.3, 2.7 and 2.5 pF and cell lags of 4.7 to 7.7 ns at tt, against 2.0 pF and 1.9 ns on the schematic, because every cell's fold and mirror nodes run along long metal2 tracks of a row-based floorplan of 42,319 um2. The core alone on it had not finished 30 us of simulation after 10 minutes. The IP's configuration therefore stays on the schematic core until a compact layout exists.
+
+## Slicer
+
+**The swap divider toggles at rising edges too.** With the second-cut core the whole IP at ff had two bit errors, with x at 10 and -14 mV at the edge. The divider (a sky130_fd_sc_hd__dfrtn_1 whose input is its own output through an inverter) toggled at 30 of 40 rising edges of the ff run as well as at every falling edge, so the input swap moves while the latch decides, and the phase flop then names the old order. The latch wins that race unless x is small or moving fast. A delay cell between the inverter and the flop's input still left 23 of 44 rising edges toggling, so the cause is not a plain hold race; the divider needs a clock of its own. The fault stays open in the pending list.
