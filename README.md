@@ -29,7 +29,7 @@ The states are referred to VCM, with tau = C/g0 = 2 pF / 40 uS = 50 ns, E = 40 m
 
 ## Results
 
-Figures are from the schematic with junction areas and wire loads, from the sign-off run of 2026-12-24 at 02:42 UTC (`signoff run signoff/aegrng.toml`, report in build/signoff/aegrng/). The drawn core is not yet in these rows: its extracted netlist lags far more than the schematic (see below and signoff/pending).
+Figures are from the schematic with junction areas and wire loads, from the sign-off run of 2026-12-24 at 02:42 UTC (`signoff run signoff/aegrng.toml`, report in build/signoff/aegrng/); the CI run on a clean clone at 03:28 UTC gave the same figures and measured the x-loop offset and the transconductor rows, which the earlier run had missed through a bench error. The drawn core is not yet in these rows: its extracted netlist lags far more than the schematic (see below and signoff/pending).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Figures are from the schematic with junction areas and wire loads, from the sign
 | bits_ones, bits_lag1, model_agreement | | | | | model | not built |
 | health_bench, health_reset, health_routed, health_slack | | | | | logic | not built |
 
-The parameters bench realises alpha = 9.00 and beta_eff = 14.39 to 14.43 at every corner, a = -1.12, b = -0.730 to -0.742, and node time constants within 1.5% (tt), 2.2% (ss) and 4.4% (ff) of each other. The diode's breakpoints differ by 0.27 to 1.35%, its outer slopes by 2.3 to 4.4% on the x node, and its knee lags the dc curve by 3.8 to 5.6 ns (triangle error 9 to 15 mV against 2 mV), so these review rows are pending. In 200 us runs at each corner x spends the share of time above VCM recorded in doc/long_runs.md, and the block benches at the crossings of the ranges are recorded in doc/crossings.md.
+The parameters bench realises alpha = 9.00 and beta_eff = 14.39 to 14.43 at every corner, a = -1.12, b = -0.730 to -0.742, and node time constants within 1.5% (tt), 2.2% (ss) and 4.4% (ff) of each other. The diode's breakpoints differ by 0.27 to 1.35%, its outer slopes by 2.3 to 4.4% on the x node, and its knee lags the dc curve by 3.8 to 5.6 ns (triangle error 9 to 15 mV against 2 mV), so these review rows are pending. The x-loop offset as an input shift of f(x), over 30 mismatch samples at tt, spans -12.1 to +11.4 mV (mean +- 3 sigma) against the plan's 2 mV, because the unit's small mirror and cascode fingers dominate it. In 200 us runs at each corner x spends the share of time above VCM recorded in doc/long_runs.md, and the block benches at the crossings of the ranges are recorded in doc/crossings.md.
 
 The core layout (layout/core.tcl, doc/core_layout.png) is 200.0 x 212.5 um, 42,319 um2 (the plan's budget is 0.02 mm2), with zero DRC errors in KLayout and Magic and an LVS match (`signoff run signoff/core.toml`). Its extracted netlist has node totals of 3.3, 2.7 and 2.5 pF on x, y and z' and cell lags of 4.7 to 7.7 ns at tt, against 2.0 pF and 1.9 ns on the schematic, because the row-based floorplan runs every fold and mirror node along long metal2 tracks, and 30 us of the core alone on it did not finish within 10 minutes. The core's own row, core_double_scroll, and the whole-IP rows on the extracted core stay pending until a compact layout exists.
 
