@@ -24,7 +24,8 @@ xgm_yc vcm y y vtn vbp vcp vcn vdd vss gm_cell n=3
 xgm_b vcm y z vtb vbp vcp vcn vdd vss gm_cell n=25
 
 * integrating capacitors
-* arrays of 4 x 4 um units, each node topped up to 2 pF over its gates, junctions and wires
+* arrays of 4 x 4 um units, each node topped up to 2 pF over its gates and junctions, trimmed on
+* the parameters bench at tt
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=41
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=45
 xcz z vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=53
