@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IP_RUN := build/signoff/aegrng.sim.ip/spec/ip/tt
 
-.PHONY: test unit layout signoff pending ip long crossings layout-plot clean
+.PHONY: test unit layout extracted signoff pending ip long crossings layout-plot clean
 
 test: unit layout signoff pending
 
@@ -22,7 +22,14 @@ build/layout/core.gds: layout/core.tcl spice/core.sp spice/gm_cell.sp spice/gm_b
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
 	test -s $@
 
-signoff: layout
+# the drawn core as the IP's runs simulate it: Magic's netlist with its parallel fingers merged
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds scripts/merge_parallel.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) scripts/merge_parallel.py build/extracted/core.spice $@
+
+signoff: layout extracted
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -32,17 +39,17 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-ip: layout
+ip: layout extracted
 	$(SIGNOFF) sim signoff/aegrng.toml ip --corner tt -j 1
 	cd scripts && $(PYTHON) plot_attractor.py ../$(IP_RUN)/ip.dat ../doc/attractor_tt.png
 
 # 200 us of the whole IP at each corner, for the time x spends above VCM
-long: layout
+long: layout extracted
 	-$(SIGNOFF) sim signoff/aegrng.toml ip --corner tt,ss,ff --at tstop=200u -j 3 --out build/long
 	$(PYTHON) scripts/record_runs.py long doc/long_runs.md build/long
 
 # each block's shortest bench once at the crossings of the ranges
-crossings: layout
+crossings: layout extracted
 	-$(SIGNOFF) sim signoff/crossings/aegrng.toml gm gmb diode xnet bias hold buffer slicer params ip --corner ss_reslow,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/crossings
 	-$(SIGNOFF) sim signoff/crossings/aegrng.toml bias --corner ss,ff --at fixed_iref=1 -j 2 --out build/crossings_fixed
 	$(PYTHON) scripts/record_runs.py crossings doc/crossings.md build/crossings build/crossings_fixed

@@ -11,6 +11,7 @@ aegrng whole IP at 1 MHz from x = VCM + 1 mV, 45 us unless tstop is set
 .include ../spice/core.sp
 .include ../spice/aegrng.sp
 .include iref_source.inc
+.include clock_source.inc
 
 .param vdd=1.8
 .param x0=0.9 y0=0.9 z0=0.9
@@ -26,7 +27,7 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 
-vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+xclock clock_source vss clock_source
 rclock clock_source clk 1k
 
 xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng

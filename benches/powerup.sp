@@ -11,6 +11,7 @@ aegrng power-up from every node at 0 V, supply ramp of 2 us, 45 us
 .include ../spice/core.sp
 .include ../spice/aegrng.sp
 .include iref_source.inc
+.include clock_source.inc
 
 .param vdd=1.8
 
@@ -24,7 +25,7 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 
-vclock clock_source 0 pulse(0 {vdd} 2.5u 1n 1n 499n 1u)
+xclock clock_source vss clock_source start=2.5u
 rclock clock_source clk 1k
 
 xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng

@@ -1,12 +1,15 @@
 # integrating capacitor units, as in the core netlist
-set mim_units [dict create x 41 y 45 z 53]
+set mim_units [dict create x 75 y 88 z 102]
 
 # chua diode sizes, as in its netlist
 set diode [dict create n 27 tail_fingers 30 fold_fingers 35 load_fingers 11 clamp_fingers 2 \
     gate_source 2 gate_cascode 4 replica_source 2 replica_cascode 2 replica_mirror 2 lr 770 lk 450]
 
 set island_gap 0.7
-set spine_pitch 0.42
+set spine_pitch 0.7
+# metal2 tracks at twice the minimum pitch, because at the minimum their side coupling
+# doubled the fold and mirror nodes of every transconductor
+set track_pitch 0.84
 set mim_pitch_x 7.06
 set mim_pitch_y 5.6
 
@@ -171,7 +174,7 @@ proc row {y x0 islands} {
     }
     set order [lsort -stride 2 -index 1 -integer -decreasing $count]
     set nets [dict keys $order]
-    set capacity [expr {int(floor(($w - 0.34) / 0.42 + 1e-6)) + 1}]
+    set capacity [expr {int(floor(($w - 0.34) / $::track_pitch + 1e-6)) + 1}]
     set over [lrange $nets 0 [expr {$capacity - 1}]]
     set below [lrange $nets $capacity end]
     if {$alternate && [llength $below]} { error "row at $y: too many nets for an interleaved row" }
@@ -192,9 +195,9 @@ proc row {y x0 islands} {
     }
 
     if {[llength $bottom_gates]} {
-        set dbot [expr {$y + 0.6 + ([llength $bottom_gates] - 1) * 0.42}]
+        set dbot [expr {$y + 0.6 + ([llength $bottom_gates] - 1) * $::track_pitch}]
     } elseif {[llength $below]} {
-        set dbot [expr {$y + 0.58 + ([llength $below] - 1) * 0.42}]
+        set dbot [expr {$y + 0.58 + ([llength $below] - 1) * $::track_pitch}]
     } else {
         set dbot [expr {$y + 0.35}]
     }
@@ -202,6 +205,7 @@ proc row {y x0 islands} {
     set dtop [expr {$dbot + $w}]
     set center [expr {$dbot + $w / 2.0}]
 
+    set ends [dict create]
     set x $x0
     foreach isl $islands {
         lassign $isl model w l strips gates dummy
@@ -226,12 +230,13 @@ proc row {y x0 islands} {
         set i 0
         foreach net $strips {
             set sx [expr {$cx + ($i - $nf / 2.0) * $p}]
+            if {![dict exists $ends $net] || [dict get $ends $net] < $sx} { dict set ends $net $sx }
             set k [lsearch $over $net]
             if {$k >= 0} {
-                via 1 $sx [expr {$dbot + 0.18 + $k * 0.42}]
+                via 1 $sx [expr {$dbot + 0.18 + $k * $::track_pitch}]
             } else {
                 set k [lsearch $below $net]
-                set ty [expr {$dbot - 0.33 - $k * 0.42}]
+                set ty [expr {$dbot - 0.33 - $k * $::track_pitch}]
                 rect m1 [expr {$sx - 0.13}] [expr {$ty - 0.18}] [expr {$sx + 0.13}] [expr {$dbot + 0.1}]
                 via 1 $sx $ty
             }
@@ -262,15 +267,16 @@ proc row {y x0 islands} {
                     if {$side eq "top"} {
                         rect m1 [expr {$x1 - $half}] [expr {$dtop + 0.16}] [expr {$x2 + $half}] [expr {$dtop + 0.46}]
                         set k [lsearch $top_gates $gate]
-                        set ty [expr {$dtop + 0.34 + $k * 0.42}]
+                        set ty [expr {$dtop + 0.34 + $k * $::track_pitch}]
                         if {$k > 0} { rect m1 [expr {$x1 - 0.13}] [expr {$dtop + 0.3}] [expr {$x1 + 0.13}] [expr {$ty + 0.18}] }
                     } else {
                         rect m1 [expr {$x1 - $half}] [expr {$dbot - 0.46}] [expr {$x2 + $half}] [expr {$dbot - 0.16}]
                         set k [lsearch $bottom_gates $gate]
-                        set ty [expr {$dbot - 0.34 - $k * 0.42}]
+                        set ty [expr {$dbot - 0.34 - $k * $::track_pitch}]
                         if {$k > 0} { rect m1 [expr {$x1 - 0.13}] [expr {$ty - 0.18}] [expr {$x1 + 0.13}] [expr {$dbot - 0.3}] }
                     }
                     via 1 $x1 $ty
+                    if {![dict exists $ends $gate] || [dict get $ends $gate] < $x1} { dict set ends $gate $x1 }
                 }
             }
         }
@@ -279,17 +285,18 @@ proc row {y x0 islands} {
     set x_end [expr {$x - $::island_gap + 0.1}]
     if {$x_end > $::right - 0.4} { error "row at $y runs past the column edge ($x_end)" }
 
+    # each track stops at its own net's last contact
     set k 0
-    foreach net $over { track $net [expr {$dbot + 0.18 + $k * 0.42}] $x_end; incr k }
+    foreach net $over { track $net [expr {$dbot + 0.18 + $k * $::track_pitch}] [expr {[dict get $ends $net] + 0.2}]; incr k }
     set k 0
-    foreach net $below { track $net [expr {$dbot - 0.33 - $k * 0.42}] $x_end; incr k }
+    foreach net $below { track $net [expr {$dbot - 0.33 - $k * $::track_pitch}] [expr {[dict get $ends $net] + 0.2}]; incr k }
     set k 0
-    foreach net $top_gates { track $net [expr {$dtop + 0.34 + $k * 0.42}] $x_end; incr k }
+    foreach net $top_gates { track $net [expr {$dtop + 0.34 + $k * $::track_pitch}] [expr {[dict get $ends $net] + 0.2}]; incr k }
     set k 0
-    foreach net $bottom_gates { track $net [expr {$dbot - 0.34 - $k * 0.42}] $x_end; incr k }
+    foreach net $bottom_gates { track $net [expr {$dbot - 0.34 - $k * $::track_pitch}] [expr {[dict get $ends $net] + 0.2}]; incr k }
 
     set top [expr {$dtop + 0.6}]
-    if {[llength $top_gates]} { set top [expr {max($top, $dtop + 0.34 + ([llength $top_gates] - 1) * 0.42 + 0.25)}] }
+    if {[llength $top_gates]} { set top [expr {max($top, $dtop + 0.34 + ([llength $top_gates] - 1) * $::track_pitch + 0.25)}] }
     return [list [on_grid $top] $x_end]
 }
 
@@ -406,7 +413,7 @@ proc flow {y x0 islands} {
     foreach isl $islands {
         set width [expr {[island_width $isl] + $::island_gap}]
         set nets [lsort -unique [concat {*}[lmap one [list {*}$line $isl] {lindex $one 3}]]]
-        set capacity [expr {int(floor(([lindex $isl 1] - 0.34) / 0.42 + 1e-6)) + 1}]
+        set capacity [expr {int(floor(([lindex $isl 1] - 0.34) / $::track_pitch + 1e-6)) + 1}]
         set crowded [expr {[interleaved $isl] && [llength $nets] > $capacity}]
         if {[llength $line] && ($crowded || $used + $width > [room $x0] + $::island_gap)} {
             set y [lindex [row $y $x0 $line] 0]
@@ -763,10 +770,10 @@ box values 0 0 0 0
 set mim_columns 6
 set floorplan {
     a 92 {vss vdd vtn vbp vcp vcn x y z vcm hold hold_n}
-        {hold_switches {gm_cells {{a 63 y vcm x vtn}}} {gm_cells {{x 18 vcm x x vtn} {xy 7 x y y vtn} {yc 3 vcm y y vtn}}}}
+        {hold_switches {gm_cells {{a 63 y vcm x vtn}}} {gm_cells {{x 18 vcm x x vtn}}} {gm_cells {{xy 7 x y y vtn}}} {gm_cells {{yc 3 vcm y y vtn}}}}
         {x}
     b 108 {vss vdd vtn vtb vbp vcp vcn x y z vcm ibias b0 b1 b2 b3}
-        {gm_bias chua_diode {gm_cells {{b 25 vcm y z vtb} {zy 28 z vcm y vtn}}}}
+        {gm_bias chua_diode {gm_cells {{b 25 vcm y z vtb}}} {gm_cells {{zy 28 z vcm y vtn}}}}
         {y z}
 }
 

@@ -26,9 +26,9 @@ xgm_b vcm y z vtb vbp vcp vcn vdd vss gm_cell n=25
 * integrating capacitors
 * arrays of 4 x 4 um units, each node topped up to 2 pF over its gates and junctions, trimmed on
 * the parameters bench at tt
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=41
-xcy y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=45
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=53
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=75
+xcy y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=88
+xcz z vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=102
 
 * state hold
 * switches hold x, y and z' at VCM while hold is high. Each must hold its node against the
