@@ -115,6 +115,14 @@ def table(results, rows, extra):
     return "\n".join(lines)
 
 
+def core_source(config):
+    """Which netlist of the core the configuration simulates."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    drawn = any(cell.get("name") == "core" and cell.get("extracted") for cell in cells)
+    return "the drawn core's extracted netlist" if drawn else "the schematic core"
+
+
 def main(arguments):
     if len(arguments) < 3 or arguments[0] not in ("long", "crossings"):
         print(__doc__, file=sys.stderr)
@@ -128,16 +136,17 @@ def main(arguments):
                 results.setdefault(bench, {}).update(by_corner)
         rows = read_rows([os.path.join(root, "signoff", name)
                           for name in ("aegrng.toml", "aegrng.limits.toml")])
+        core = core_source(os.path.join(root, "signoff", "aegrng.toml"))
     except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"record_runs: {error}", file=sys.stderr)
         return 1
     extra = {"x_positive_fraction": POSITIVE_FRACTION + ("R14",)} if kind == "long" else {}
     title = {"long": "Long runs of the whole IP", "crossings": "Block benches at the crossings"}[kind]
     scope = {
-        "long": "The whole IP (schematic core) ran 200 us at tt, ss and ff from x = VCM + 1 mV at the "
+        "long": f"The whole IP, on {core}, ran 200 us at tt, ss and ff from x = VCM + 1 mV at the "
                 "mid code; x_positive_fraction is the time above VCM from 5 us to the end.",
         "crossings": "Corners: ss with res low (ss_reslow), ss at 85 C (ss_hot), ff at 1.62 V and -20 C "
-                     "(ff_cold), each block's bench and the whole IP on the schematic core, mismatch rows "
+                     f"(ff_cold), each block's bench and the whole IP on {core}, mismatch rows "
                      "left out; and a fixed 10 uA IREF at ss and ff on the bias bench alone, because the "
                      "other benches take their bias from band gap over res_high_po.",
     }[kind]

@@ -49,5 +49,23 @@ class Verdict(unittest.TestCase):
         self.assertIn("0.47 (met)", text)
 
 
+class CoreSource(unittest.TestCase):
+    def write(self, folder, text):
+        path = os.path.join(folder, "aegrng.toml")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_drawn_core_with_extracted_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, '[[cell]]\nname = "core"\nextracted = "core.spice"\n')
+            self.assertIn("extracted", record_runs.core_source(path))
+
+    def test_schematic_core(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, '[library]\ncells = ["gm_cell"]\n')
+            self.assertEqual(record_runs.core_source(path), "the schematic core")
+
+
 if __name__ == "__main__":
     unittest.main()

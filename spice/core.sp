@@ -14,7 +14,7 @@ xdiode x vcm vtn vbp vcp vcn vdd vss chua_diode
 * y node: x - y + 4 z'
 xgm_xy x y y vtn vbp vcp vcn vdd vss gm_cell n=7
 xgm_zy z vcm y vtn vbp vcp vcn vdd vss gm_cell n=28
-* Every cell lags by about 0.038 tau. In the y-z' loop that lag is a negative conductance on
+* Every cell lags by about 0.04 tau. In the y-z' loop that lag is a negative conductance on
 * y, while the lag of the x-y loop adds damping at the outer foci (linearised core).
 * Three units of loss on y sit in the middle of the range that keeps the double scroll at
 * tt, ss and ff (two to four units; one gives a periodic orbit and seven one scroll).
@@ -24,8 +24,9 @@ xgm_yc vcm y y vtn vbp vcp vcn vdd vss gm_cell n=3
 xgm_b vcm y z vtb vbp vcp vcn vdd vss gm_cell n=25
 
 * integrating capacitors
-* arrays of 4 x 4 um units, each node topped up to 2 pF over its gates and junctions, trimmed on
-* the parameters bench at tt
+* Arrays of 4 x 4 um units. The drawn cells lag about 4 ns, twice as much as on this schematic,
+* so each node is topped up to about 4.2 pF on the extracted core, which keeps the lag near
+* 0.04 tau. Trimmed on the parameters bench at tt with the extracted core.
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=75
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=88
 xcz z vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=102

@@ -102,6 +102,16 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 **The drawn core does not work as the schematic does.** Its extracted netlist (4,112 devices and 1,473 capacitors) gives node totals of 3.3, 2.7 and 2.5 pF and cell lags of 4.7 to 7.7 ns at tt, against 2.0 pF and 1.9 ns on the schematic, because every cell's fold and mirror nodes run along long metal2 tracks of a row-based floorplan of 42,319 um2. The core alone on it had not finished 30 us of simulation after 10 minutes. The IP's configuration therefore stays on the schematic core until a compact layout exists.
 
+## Drawn core
+
+**The first drawn core lagged 4.7 to 7.7 ns.** The fold and mirror nodes of every cell ran on metal2 tracks at the minimum pitch, where side coupling came to about 0.27 fF/um, and each cell's tracks crossed whole rows shared with other cells. That gave 7 to 27 fF a unit on each internal node, against about 7 fF of devices. The tracks now sit at twice the pitch and stop at their own net's last contact, and each cell has its own block. The wiring is now 22 to 27 fF a unit summed over the seven internal nodes (39 fF on the three-unit loss cell, whose fixed overhead is shared by fewer units), and the cells lag 3.7 to 5.1 ns on the parameters bench (tt, ss and ff). The core grew to 57,308 um2.
+
+**With nodes of about 2.9 pF the drawn core ran in the large periodic orbit.** The lag was then near 0.07 tau. A scan of the three MIM arrays on the extracted core alone showed the +-0.75 V orbit at every corner up to about 3.2 pF a node and the double scroll at tt, ss and ff from about 3.5 pF. The arrays are now 75, 88 and 102 units, about 4.2 pF a node with the wiring, which brings the lag back to 0.04 tau as on the schematic, at half the oscillation frequency (90 to 100 sign changes of x in 35 us).
+
+**Magic's netlist of the core took hours to simulate.** It holds every finger as its own device, about 4,100 of them. scripts/merge_parallel.py joins fingers of one size on the same nets into one instance with m and mult set to their count, as the schematic writes them, and keeps every capacitor, so 30 us of the core alone takes 26 s.
+
 ## Slicer
 
-**The swap divider toggles at rising edges too.** With the second-cut core the whole IP at ff had two bit errors, with x at 10 and -14 mV at the edge. The divider (a sky130_fd_sc_hd__dfrtn_1 whose input is its own output through an inverter) toggled at 30 of 40 rising edges of the ff run as well as at every falling edge, so the input swap moves while the latch decides, and the phase flop then names the old order. The latch wins that race unless x is small or moving fast. A delay cell between the inverter and the flop's input still left 23 of 44 rising edges toggling, so the cause is not a plain hold race; the divider needs a clock of its own. The fault stays open in the pending list.
+**The swap divider toggles at rising edges too.** With the second-cut core the whole IP at ff had two bit errors, with x at 10 and -14 mV at the edge. The divider (a sky130_fd_sc_hd__dfrtn_1 whose input is its own output through an inverter) toggled at 30 of 40 rising edges of the ff run as well as at every falling edge, so the input swap moves while the latch decides, and the phase flop then names the old order. The latch wins that race unless x is small or moving fast. A delay cell between the inverter and the flop's input still left 23 of 44 rising edges toggling, so the cause is not a plain hold race.
+
+**The divider's toggles at rising edges came from the time step.** Probed in the whole-IP run at ff, the divider's internal clock and both latches switched within one 0.24 ns step at the rising edge, so master and slave were transparent together in the solution. With a 0.2 ns step limit the swap moved only at falling edges, and so it did alone with a 2 ns limit, where the steps near the edge stayed short. The benches' clock now has its edges cut into 0.1 ns pieces that continue for 0.6 ns after each edge, so that every piece is a breakpoint. The swap then moves only at falling edges.
