@@ -25,8 +25,8 @@ build/layout/core.gds: layout/core.tcl spice/core.sp spice/gm_cell.sp spice/gm_b
 # the drawn core as the IP's runs simulate it: Magic's netlist with its parallel fingers merged
 extracted: build/extracted/core_merged.spice
 
-build/extracted/core_merged.spice: build/layout/core.gds scripts/merge_parallel.py
-	$(SIGNOFF) extract signoff/core.toml core
+build/extracted/core_merged.spice: build/layout/core.gds layout/extract.toml scripts/merge_parallel.py
+	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) scripts/merge_parallel.py build/extracted/core.spice $@
 
 signoff: layout extracted

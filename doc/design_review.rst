@@ -1,13 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete
-cases through it by hand and by arithmetic on the normalised equations, and reported only
-faults they could show. A second reading of the plan added the cases P1 to P5, a review of
-the first cut (its netlists, its sign-off run and its waveforms) added R12 to R18, and a review
-of the revised plan added R19 to R23. Each entry below names the configuration row or run that
-now covers it. Rows are in the project's sign-off configuration; a row marked pending is
-printed by CI until it is met.
+The cases below are those of the plan's design review: the faults found in the plan with their
+fixes, the cases P1 to P5 of its second reading, R12 to R18 from the review of the first cut
+(its netlists, its sign-off run and its waveforms) and R19 to R23 from the review of the
+revised plan. Each entry names the configuration row or run that now covers it. Rows are in
+the project's sign-off configuration; a row marked pending is printed by CI until it is met.
 
 .. list-table::
    :header-rows: 1

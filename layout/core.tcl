@@ -1,5 +1,5 @@
 # integrating capacitor units, as in the core netlist
-set mim_units [dict create x 75 y 88 z 102]
+set mim_units [dict create x 68 y 79 z 92]
 
 # chua diode sizes, as in its netlist
 set diode [dict create n 27 tail_fingers 30 fold_fingers 35 load_fingers 11 clamp_fingers 2 \

@@ -25,11 +25,11 @@ xgm_b vcm y z vtb vbp vcp vcn vdd vss gm_cell n=25
 
 * integrating capacitors
 * Arrays of 4 x 4 um units. The drawn cells lag about 4 ns, twice as much as on this schematic,
-* so each node is topped up to about 4.2 pF on the extracted core, which keeps the lag near
+* so each node is topped up to about 3.9 pF on the extracted core, which keeps the lag near
 * 0.04 tau. Trimmed on the parameters bench at tt with the extracted core.
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=75
-xcy y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=88
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=102
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=68
+xcy y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=79
+xcz z vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=92
 
 * state hold
 * switches hold x, y and z' at VCM while hold is high. Each must hold its node against the
