@@ -106,7 +106,9 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 **The first drawn core lagged 4.7 to 7.7 ns.** The fold and mirror nodes of every cell ran on metal2 tracks at the minimum pitch, where side coupling came to about 0.27 fF/um, and each cell's tracks crossed whole rows shared with other cells. That gave 7 to 27 fF a unit on each internal node, against about 7 fF of devices. The tracks now sit at twice the pitch and stop at their own net's last contact, and each cell has its own block. The wiring is now 22 to 27 fF a unit summed over the seven internal nodes (39 fF on the three-unit loss cell, whose fixed overhead is shared by fewer units), and the cells lag 3.7 to 5.1 ns on the parameters bench (tt, ss and ff). The core grew to 57,308 um2.
 
-**With nodes of about 2.9 pF the drawn core ran in the large periodic orbit.** The lag was then near 0.07 tau. A scan of the three MIM arrays on the extracted core alone showed the +-0.75 V orbit at every corner up to about 3.2 pF a node and the double scroll at tt, ss and ff from about 3.5 pF. The arrays are now 75, 88 and 102 units, about 4.2 pF a node with the wiring, which brings the lag back to 0.04 tau as on the schematic, at half the oscillation frequency (90 to 100 sign changes of x in 35 us).
+**With nodes of about 2.9 pF the drawn core ran in the large periodic orbit.** The lag was then near 0.07 tau. A scan of the three MIM arrays on the extracted core alone showed the +-0.75 V orbit at every corner up to about 3.2 pF a node and the double scroll at tt, ss and ff from about 3.5 pF. Arrays of 75, 88 and 102 units, about 4.2 pF a node with the wiring, bring the lag back to 0.04 tau as on the schematic, at half the oscillation frequency (90 to 100 sign changes of x in 35 us).
+
+**With 75, 88 and 102 units the low-voltage yield was 27 of 30 at -20 C and at 85 C.** The three misses at -20 C ran in a +-0.45 V orbit with regular intervals, the misses at 85 C in a small periodic orbit or one scroll. Rerunning the same mismatch samples with every array 10% larger or smaller showed that the larger arrays lose more samples at 85 C and mend none at -20 C, while the smaller ones (68, 79 and 92 units) mend two samples at 85 C and one at -20 C and break none: 28 of 30 at -20 C and 29 of 30 at 85 C. A smaller x array alone (63 units), which would bring the three nodes' time constants closer at tt and ff, lost two more samples at -20 C to the large orbit, so x stays at 68 units and the time-constant spread stays open.
 
 **Magic's netlist of the core took hours to simulate.** It holds every finger as its own device, about 4,100 of them. scripts/merge_parallel.py joins fingers of one size on the same nets into one instance with m and mult set to their count, as the schematic writes them, and keeps every capacitor, so 30 us of the core alone takes 26 s.
 
@@ -115,3 +117,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 **The swap divider toggles at rising edges too.** With the second-cut core the whole IP at ff had two bit errors, with x at 10 and -14 mV at the edge. The divider (a sky130_fd_sc_hd__dfrtn_1 whose input is its own output through an inverter) toggled at 30 of 40 rising edges of the ff run as well as at every falling edge, so the input swap moves while the latch decides, and the phase flop then names the old order. The latch wins that race unless x is small or moving fast. A delay cell between the inverter and the flop's input still left 23 of 44 rising edges toggling, so the cause is not a plain hold race.
 
 **The divider's toggles at rising edges came from the time step.** Probed in the whole-IP run at ff, the divider's internal clock and both latches switched within one 0.24 ns step at the rising edge, so master and slave were transparent together in the solution. With a 0.2 ns step limit the swap moved only at falling edges, and so it did alone with a 2 ns limit, where the steps near the edge stayed short. The benches' clock now has its edges cut into 0.1 ns pieces that continue for 0.6 ns after each edge, so that every piece is a breakpoint. The swap then moves only at falling edges.
+
+**Bits near zero crossings of x were wrong, worst at ss.** With x ramped through VCM at 5 mV/ns, the slicer decided on x as it was 2.0 ns before the clock edge at tt, 1.3 ns at ff and 21 ns at ss (1.62 V, -20 C). The minimum nfet_01v8 and pfet_01v8 swap switches were about 0.4 Mohm at ss into about 66 fF on each preamp gate (w=8, l=1 with its Miller capacitance), and the 110 kohm preamp loads added a 1.5 ns pole at every corner. The switches are now lvt transmission gates (pfet w=1.5, nfet w=1, both l=0.35, about 13 kohm at ss), the preamp input is 3 um2 a side under a cascode whose gate is on vdd, which leaves each gate node near 30 fF, and the loads are 37 kohm at about 10 uA a side. The aperture is now 0.34, 0.51 and 0.31 ns at tt, ss and ff (row slicer_aperture).
+
+**The larger swap switches kicked x by 1 to 2 mV.** swap_n lagged swap by an inverter, so the charge released by the outgoing switches stayed on x until the incoming ones took it back. A pass gate now delays the true gate line to match, and the nfet is sized so that its channel charge cancels the pfet's, which brings the kick to 0.24 mV. The offset sigma went from 2.2 to 2.4 mV at tt (2.7 mV at ff), and the slicer's current from 11.1 to 24.8 uA.
