@@ -30,8 +30,8 @@ ehold xdut.swap 0 vdd 0 0
 set num_threads=1
 save bit xdut.phase vdd
 
-let span = 0.1
-let steps = 11
+let span = 0.3
+let steps = 13
 let failed = 0
 let threshold = vector(2)
 

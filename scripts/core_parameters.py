@@ -133,11 +133,11 @@ def ramp_delay(samples, sweep, rate):
         return sum((value - mean) ** 2 for value in shifted)
 
     step = 0.05e-9
-    candidates = [index * step for index in range(-100, 501)]
+    candidates = [index * step for index in range(-100, 601)]
     scores = [error(delay) for delay in candidates]
     best = scores.index(min(scores))
     if best in (0, len(candidates) - 1):
-        raise ParameterError("ramp delay: best fit at the edge of the search, -5 to +25 ns")
+        raise ParameterError("ramp delay: best fit at the edge of the search, -5 to +30 ns")
     low, high = candidates[best - 1], candidates[best + 1]
     ratio = (math.sqrt(5.0) - 1.0) / 2.0
     for _ in range(40):
@@ -352,9 +352,15 @@ def figures_from(folder):
     sweep = [point for number, point in enumerate(sweep) if number == 0 or point[0] > sweep[number - 1][0]]
     figures.update(curve_figures(sweep, gain_xy))
     transient = read_table(os.path.join(folder, "triangle.dat"), ["time", "state", "ix"])
-    delays = diode_delays(transient, sweep, figures["ebrk_pos_mv"] / 1e3, figures["ebrk_neg_mv"] / 1e3)
-    figures["diode_delay_pos_ns"] = delays["pos"] * 1e9
-    figures["diode_delay_neg_ns"] = delays["neg"] * 1e9
+    # No row judges the knee delays. Under mismatch the knee can lag beyond the search, so such a
+    # run says so and leaves the two figures out rather than losing its other figures.
+    try:
+        delays = diode_delays(transient, sweep, figures["ebrk_pos_mv"] / 1e3, figures["ebrk_neg_mv"] / 1e3)
+    except ParameterError as error:
+        print(f"core_parameters: no diode delay figures for this run: {error}")
+    else:
+        figures["diode_delay_pos_ns"] = delays["pos"] * 1e9
+        figures["diode_delay_neg_ns"] = delays["neg"] * 1e9
 
     # inside the breakpoints a current error I into x shifts f(x) by I / (72/7 g0)
     inner_gain = gain_xy * (-A_SLOPE)

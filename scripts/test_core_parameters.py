@@ -92,6 +92,19 @@ class RampDelay(unittest.TestCase):
         with self.assertRaises(parameters.ParameterError):
             parameters.ramp_delay([(0.0, 0.04, 0.0)], sweep_of(chua_current), parameters.RAMP_RATE)
 
+    def test_delay_beyond_the_search_fails(self):
+        sweep = sweep_of(chua_current)
+        xs = [x for x, _ in sweep]
+        currents = [current for _, current in sweep]
+        rate = parameters.RAMP_RATE
+        samples = []
+        for index in range(400):
+            moment = index * 0.1e-9
+            x = -0.01 + rate * moment
+            samples.append((moment, x, parameters.interpolate(xs, currents, x - rate * 35e-9)))
+        with self.assertRaises(parameters.ParameterError):
+            parameters.ramp_delay(samples, sweep, rate)
+
 
 def admittances(lag_zy=0.0, lag_b=0.0, cz=2e-12, loss_y=0.0, omega=2 * math.pi * 10e6):
     low = {}
