@@ -118,7 +118,7 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
        over six corners), and a loss on y made of the same unit (gm_yc) takes out the loop's
        negative damping. Seven units would cancel the y-z' loop's lag alone, but the x-y loop's
        lag adds damping at the outer foci, so three units are used (the double scroll holds at
-       tt, ss and ff from two to four). On the drawn core the cells lag 3.7 to 5.1 ns, and
+       tt, ss and ff from two to four). On the drawn core the cells lag 3.5 to 5.0 ns, and
        the nodes are topped up to about 3.9 pF so that the lag stays near 0.04 tau.
      - row params_loop_delay (pending: its figure counts the y-z' loop alone) and the figure
        params.outer_growth at every corner; the crossings record

@@ -1,6 +1,6 @@
 # aegrng
 
-aegrng is a continuous-time chaotic entropy source for SKY130. A Chua oscillator, built by the state-variable GmC method from open-loop transconductors and three integrating capacitors, runs in its double-scroll regime. A StrongARM slicer with an input swap turns the sign of the state x into one raw bit at each rising CLK edge, at 1 Mb/s from a 1.8 V supply. The circuits are hand-written SPICE on the sky130A kit, and the oscillator core is drawn by a Magic Tcl script. The real-number model, the health-test logic and the datasheet are not done yet, and signoff/pending lists every open item.
+aegrng is a continuous-time chaotic entropy source for SKY130. A Chua oscillator, built by the state-variable GmC method from open-loop transconductors and three integrating capacitors, runs in its double-scroll regime. A StrongARM slicer with an input swap turns the sign of the state x into one raw bit at each rising CLK edge, at 1 Mb/s from a 1.8 V supply. The circuits are hand-written SPICE on the sky130A kit, and the oscillator core is drawn by a Magic Tcl script, whose extracted netlist stands in every whole-IP run. The real-number model, the health-test logic and the datasheet are not done yet, and signoff/pending lists every open item.
 
 ```
           IREF                        B[3:0]
@@ -25,34 +25,36 @@ aegrng is a continuous-time chaotic entropy source for SKY130. A Chua oscillator
         +--------------+
 ```
 
-The states are referred to VCM, with tau = C/g0 = 2 pF / 40 uS = 50 ns, E = 40 mV and (alpha, beta, a, b) = (9, 100/7, -8/7, -5/7). The third state is stored as z' = z/4. Every linear term and the diode's V-I stage are counts of one transconductor unit of g0/7 (an nfet_01v8_lvt pair of w=0.42, l=3.3 at 2/3 uA a device, with unit-scaled fold, cascode and load fingers) on one set of bias lines, so that gm ratios and the cells' lag track over corners. The x node takes 9 g0 from y, a loss of 18/7 g0 and the clipped term +27/7 g0 sat(x, E), which is alpha (y - x - f(x)) with no large cancelling pair. The cells' common lag (about 0.038 tau) is met by a loss of three units on y made of the same unit.
+The states are referred to VCM, with E = 40 mV and (alpha, beta, a, b) = (9, 100/7, -8/7, -5/7). The third state is stored as z' = z/4. Every linear term and the diode's V-I stage are counts of one transconductor unit of g0/7 (g0 = 40 uS; an nfet_01v8_lvt pair of w=0.42, l=3.3 at 2/3 uA a device, with unit-scaled fold, cascode and load fingers) on one set of bias lines, so that gm ratios and the cells' lag track over corners. The x node takes 9 g0 from y, a loss of 18/7 g0 and the clipped term +27/7 g0 sat(x, E), which is alpha (y - x - f(x)) with no large cancelling pair. The cells' common lag is met by a loss of three units on y made of the same unit.
+
+The drawn cells lag 3.5 to 5.0 ns, about twice the schematic's, and the double scroll needs that lag near 0.04 tau, so each node carries about 3.9 pF and tau is 96 to 101 ns at tt instead of the specification's 50 ns. That deviation is listed in signoff/pending.
 
 ## Results
 
-Figures are from the schematic with junction areas and wire loads, from the sign-off run of 2026-12-24 at 02:42 UTC (`signoff run signoff/aegrng.toml`, report in build/signoff/aegrng/); the CI run on a clean clone at 03:28 UTC gave the same figures and measured the x-loop offset and the transconductor rows, which the earlier run had missed through a bench error. The drawn core is not yet in these rows: its extracted netlist lags far more than the schematic (see below and signoff/pending).
+The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance extraction of build/layout/core.gds, its parallel fingers merged by scripts/merge_parallel.py) with the other blocks as schematics. The block rows run on the block schematics. Figures are from the sign-off run of 2026-12-24 finished at 08:01 UTC (`make signoff`, reports in build/signoff/aegrng/ and build/signoff/core/), which ended SIGNOFF OPEN for aegrng and SIGNOFF PASS for core.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| double_scroll_crossings | at least 6 | 170 | 143 | 196 | schematic | met |
-| double_scroll_cv | at least 0.3 | 0.562 | 0.521 | 0.669 | schematic | met |
-| startup (us) | at most 5 | 0.235 | 0.149 | 0.954 | schematic | met |
-| function_tt (bit errors) | 0 | 0 | | | schematic | met |
-| function (bit errors) | 0 | 0 | 0 | 2 | schematic | pending at ff |
-| power (mW) | at most 1.1 | 0.865 | | | schematic | met |
-| low_voltage_yield | at least 0.9333 | | 0.933 (-20 C), 1.000 (85 C) | | schematic | met |
-| slicer_offset, sigma of 30 (mV) | at most 5 | 2.24 | 2.26 | 2.21 | schematic | met |
+| double_scroll_crossings | at least 6 | 122 | 89 | 124 | extracted core | met |
+| double_scroll_cv | at least 0.3 | 0.543 | 0.497 | 0.609 | extracted core | met |
+| startup (us) | at most 5 | 0.463 | 0.530 | 0.447 | extracted core | met |
+| function_tt (bit errors) | 0 | 0 | | | extracted core | met |
+| function (bit errors) | 0 | 0 | 0 | 0 | extracted core | met |
+| power (mW) | at most 1.1 | 0.889 | | | extracted core | met |
+| low_voltage_yield | at least 0.9333 | | 0.933 (-20 C), 0.967 (85 C) | | extracted core | met |
+| slicer_offset, sigma of 30 (mV) | at most 5 | 2.39 | 2.39 | 2.70 | schematic | met |
 | buffer_stability (deg) | at least 60 | 84.6 | 84.8 | 84.3 | schematic | met |
-| powerup_double_scroll | 1 | 1 | 1 | 1 | schematic | met |
-| kick_recovery | 1 | 1 | 1 | 1 | schematic | met |
-| kick_hold_pulses | exactly 1 | 1 | 1 | 1 | schematic | met |
+| powerup_double_scroll | 1 | 1 | 1 | 1 | extracted core | met |
+| kick_recovery | 1 | 1 | 1 | 1 | extracted core | met |
+| kick_hold_pulses | exactly 1 | 1 | 1 | 1 | extracted core | met |
+| slicer_aperture (ns) | at most 1 | 0.34 | 0.51 | 0.31 | schematic | met |
+| core_double_scroll (core alone) | 1 | 1 | 1 | 1 | extracted core | met |
 | bits_ones, bits_lag1, model_agreement | | | | | model | not built |
 | health_bench, health_reset, health_routed, health_slack | | | | | logic | not built |
 
-The parameters bench realises alpha = 9.00 and beta_eff = 14.39 to 14.43 at every corner, a = -1.12, b = -0.730 to -0.742, and node time constants within 1.5% (tt), 2.2% (ss) and 4.4% (ff) of each other. The diode's breakpoints differ by 0.27 to 1.35%, its outer slopes by 2.3 to 4.4% on the x node, and its knee lags the dc curve by 3.8 to 5.6 ns (triangle error 9 to 15 mV against 2 mV), so these review rows are pending. The x-loop offset as an input shift of f(x), over 30 mismatch samples at tt, spans -12.1 to +11.4 mV (mean +- 3 sigma) against the plan's 2 mV, because the unit's small mirror and cascode fingers dominate it. In 200 us runs at each corner x spends the share of time above VCM recorded in doc/long_runs.md, and the block benches at the crossings of the ranges are recorded in doc/crossings.md.
+The parameters bench, run on the extracted core, realises alpha = 9.00 and beta_eff = 14.39 to 14.43 at every corner, a = -1.12 and b = -0.730 to -0.742. Its node time constants lie within 5.0% (tt), 2.1% (ss) and 8.9% (ff) of each other against 3%, because x carries more wiring and the diode's lag. The diode's breakpoints differ by up to 1.07% on the x node, its outer slopes by 2.4 to 4.5%, and its knee lags the dc curve by 4.8 to 6.6 ns (triangle error 9 to 15 mV against 2 mV on the diode's own bench), so these review rows are pending. The x-loop offset as an input shift of f(x), over 30 mismatch samples at tt on the extracted core, spans -11.0 to +10.1 mV (mean +- 3 sigma) against the plan's 2 mV, because the unit's small mirror and cascode fingers dominate it. In 200 us runs x spends 0.434 (tt), 0.421 (ss) and 0.646 (ff) of the time above VCM against 0.42 to 0.58 (doc/long_runs.md), and the block benches at the crossings of the ranges are recorded in doc/crossings.md, with the misses listed in signoff/pending.
 
-The core layout (layout/core.tcl, doc/core_layout.png) is 200.0 x 212.5 um, 42,319 um2 (the plan's budget is 0.02 mm2), with zero DRC errors in KLayout and Magic and an LVS match (`signoff run signoff/core.toml`). Its extracted netlist has node totals of 3.3, 2.7 and 2.5 pF on x, y and z' and cell lags of 4.7 to 7.7 ns at tt, against 2.0 pF and 1.9 ns on the schematic, because the row-based floorplan runs every fold and mirror node along long metal2 tracks, and 30 us of the core alone on it did not finish within 10 minutes. The core's own row, core_double_scroll, and the whole-IP rows on the extracted core stay pending until a compact layout exists.
-
-The attractor plot is drawn from the tt waveform of the same run (schematic core), and the layout plot from build/layout/core.gds as the current script draws it.
+The core layout (layout/core.tcl, doc/core_layout.png) is 200.0 x 286.5 um, 57,308 um2 against the plan's budget of 0.02 mm2, with zero DRC errors in KLayout and Magic and an LVS match (`signoff run signoff/core.toml`). Each cell has its own block, and the metal2 tracks sit at twice the minimum pitch and stop at their own net's last contact, which halved the wiring on the cells' fold and mirror nodes against the first drawn core. The attractor plot is drawn from the tt waveform of the sign-off run, and the layout plot from build/layout/core.gds.
 
 ![x-z' projection of the attractor at tt](doc/attractor_tt.png)
 
@@ -82,16 +84,16 @@ Run every test (the measurement code's unit tests, the core layout, `signoff run
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until every item of signoff/pending is closed, the verdict is SIGNOFF OPEN at best.
 
-Other targets: `make layout` draws the core into build/layout/core.gds, `make ip` runs the whole IP at tt and redraws the attractor plot, `make long` runs 200 us at each corner and rewrites doc/long_runs.md, `make crossings` runs the block benches at the crossings and rewrites doc/crossings.md, and `make layout-plot` redraws doc/core_layout.png.
+Other targets: `make layout` draws the core into build/layout/core.gds, `make extracted` extracts it and merges its parallel fingers into build/extracted/core_merged.spice, `make ip` runs the whole IP at tt and redraws the attractor plot, `make long` runs 200 us at each corner and rewrites doc/long_runs.md, `make crossings` runs the block benches at the crossings and rewrites doc/crossings.md, and `make layout-plot` redraws doc/core_layout.png.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: gm_cell, gm_bias, chua_diode, core (drawn), bias_tree, vcm_buffer, hold_control, slicer and the top level aegrng |
-| benches/ | ngspice decks, one for every row, and the bench's IREF source |
-| scripts/ | waveform measurements, the parameters bench, the buffer's loop-break bench, run records and plots, with their tests |
-| layout/ | Magic Tcl script of the core |
+| benches/ | ngspice decks, one for every row, and the benches' IREF and clock sources |
+| scripts/ | waveform measurements, the parameters bench, the buffer's loop-break bench, the finger merge of the extracted core, run records and plots, with their tests |
+| layout/ | Magic Tcl script of the core, and the small configuration that `signoff extract` reads for it |
 | signoff/ | configurations (aegrng of kind models, core of kind analog, and the crossings), the locked limits and the pending list |
 | doc/ | design review table, design notes, run records and plots |
 | tests/faults/ | planted faults, applied by signoff to a copy |

@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-Corners: ss with res low (ss_reslow), ss at 85 C (ss_hot), ff at 1.62 V and -20 C (ff_cold), each block's bench and the whole IP on the schematic core, mismatch rows left out; and a fixed 10 uA IREF at ss and ff on the bias bench alone, because the other benches take their bias from band gap over res_high_po. Written by scripts/record_runs.py from the run folders build/crossings, build/crossings2, build/crossings_fixed (2026-12-24 02:53 UTC); each value is judged against the row of the project's configuration that bounds it, where one does.
+Corners: ss with res low (ss_reslow), ss at 85 C (ss_hot), ff at 1.62 V and -20 C (ff_cold), each block's bench and the whole IP on the drawn core's extracted netlist, mismatch rows left out; and a fixed 10 uA IREF at ss and ff on the bias bench alone, because the other benches take their bias from band gap over res_high_po. Written by scripts/record_runs.py from the run folders build/crossings, build/crossings_fixed (2026-12-24 08:06 UTC); each value is judged against the row of the project's configuration that bounds it, where one does.
 
 | Figure | ff_cold | ff_fixed_iref_1.0 | ss_fixed_iref_1.0 | ss_hot | ss_reslow | Bound |
 |---|---|---|---|---|---|---|
@@ -37,66 +37,6 @@ Corners: ss with res low (ss_reslow), ss at 85 C (ss_hot), ff at 1.62 V and -20 
 | diode.tri_err_mv | 10.91 (missed) |  |  | 14.4 (missed) | 13.86 (missed) | at most 2 (diode_dynamic) |
 | diode.tri_err_neg_mv | 10.91 |  |  | 14.4 | 13.19 |  |
 | diode.tri_err_pos_mv | 10.88 |  |  | 10.56 | 13.86 |  |
-| gmb.gm_b8_us | 188.9 |  |  | 110.9 | 166.1 |  |
-| gmb.monotonic | 1 (met) |  |  | 1 (met) | 1 (met) | at least 1 (beta_dac_monotonic) |
-| gmb.ratio_max | 1.148 (met) |  |  | 1.135 (met) | 1.138 (met) | at least 1.12 (beta_dac_high) |
-| gmb.ratio_min | 0.8414 (met) |  |  | 0.8503 (missed) | 0.8491 (met) | at most 0.85 (beta_dac_low) |
-| gmb.step_max_pct | 2.399 (met) |  |  | 2.283 (met) | 2.287 (met) | at most 2.5 (beta_dac_step_max) |
-| gmb.step_min_pct | 1.601 (met) |  |  | 1.443 (met) | 1.462 (met) | at least 1 (beta_dac_step_min) |
-| hold.rearm_delay_ns | 21.85 |  |  | 29.54 | 22.11 |  |
-| hold.rearm_end_s | 2.698e-05 |  |  | 2.865e-05 | 2.698e-05 |  |
-| hold.rearm_start_s | 2.502e-05 |  |  | 2.503e-05 | 2.502e-05 |  |
-| hold.rearm_us | 1.954 |  |  | 3.618 | 1.963 |  |
-| hold.release_s | 8.895e-06 |  |  | 1.592e-05 | 8.795e-06 |  |
-| hold.release_us | 8.895 |  |  | 15.92 | 8.795 |  |
-| hold.window_high_mv | 285.2 |  |  | 314 | 256.9 |  |
-| hold.window_low_mv | 410.7 |  |  | 440.1 | 471 |  |
-| hold.x_cap_ff | 1.007 |  |  | 1.002 | 0.9598 |  |
-| hold.x_current_pa | -0 |  |  | -0 | -0 |  |
-| hold.x_high | 0.2852 |  |  | 0.314 | 0.2569 |  |
-| hold.x_low | -0.4107 |  |  | -0.4401 | -0.471 |  |
-| params.a | -1.123 (met) |  |  | -1.123 (met) | -1.126 (met) | -1.1657 to -1.12 (params_a) |
-| params.alpha | 9 (met) |  |  | 9 (met) | 8.999 (met) | 8.82 to 9.18 (params_alpha) |
-| params.alpha_10mhz | 9.005 |  |  | 9.013 | 9.013 |  |
-| params.b | -0.7313 (missed) |  |  | -0.7376 (missed) | -0.7294 (missed) | -0.7286 to -0.7 (params_b) |
-| params.beta_eff | 14.39 (met) |  |  | 14.4 (met) | 14.38 (met) | 13.714 to 14.857 (params_beta) |
-| params.beta_eff_10mhz | 14.33 |  |  | 14.29 | 14.32 |  |
-| params.cx_pf | 1.783 |  |  | 2.282 | 1.798 |  |
-| params.cy_pf | 1.752 |  |  | 2.263 | 1.793 |  |
-| params.cz_pf | 1.726 |  |  | 2.313 | 1.736 |  |
-| params.delay_a_ns | 1.492 |  |  | 2.532 | 1.667 |  |
-| params.delay_b_ns | 1.245 |  |  | 1.979 | 1.298 |  |
-| params.delay_xy_ns | 1.499 |  |  | 2.689 | 1.696 |  |
-| params.delay_zy_ns | 1.503 |  |  | 2.547 | 1.673 |  |
-| params.diode_delay_neg_ns | 5.23 |  |  | 5.481 | 5.215 |  |
-| params.diode_delay_pos_ns | 3.239 |  |  | 4.582 | 3.483 |  |
-| params.ebrk_asym_pct | -0.1705 (missed) |  |  | -1.384 (missed) | -1.316 (missed) | -0.1 to 0.1 (params_breakpoints) |
-| params.ebrk_neg_mv | -37.44 |  |  | -45.99 | -44.39 |  |
-| params.ebrk_pos_mv | 37.38 |  |  | 45.35 | 43.81 |  |
-| params.g0_us | 52.45 |  |  | 30.75 | 46.22 |  |
-| params.inner_us | 57.87 |  |  | 34.02 | 52.22 |  |
-| params.lead_z_ns | -0.009522 |  |  | -0.02163 | -0.01638 |  |
-| params.loop_delay_ns | 1.756 (missed) |  |  | 2.339 (missed) | 1.822 (missed) | -0.175 to 0.35 (params_loop_delay) |
-| params.loss_x_g0 | 0.01481 |  |  | -0.01506 | 0.01 |  |
-| params.loss_y_g0 | 0.4311 |  |  | 0.4323 | 0.4321 |  |
-| params.loss_z_g0 | 0.001563 |  |  | 0.002332 | 0.002177 |  |
-| params.outer_asym_pct | -3.353 (missed) |  |  | -3.488 (missed) | -6.573 (missed) | -0.5 to 0.5 (params_outer) |
-| params.outer_growth | 0.2862 |  |  | 0.2179 | 0.2696 |  |
-| params.outer_neg_us | -124.7 |  |  | -71.36 | -108.9 |  |
-| params.outer_pos_us | -129 |  |  | -73.89 | -116.3 |  |
-| params.tau_spread_pct | 3.99 (missed) |  |  | 1.365 (met) | 4.132 (missed) | at most 3 (node_time_constants) |
-| params.tau_x_ns | 34 |  |  | 74.19 | 38.9 |  |
-| params.tau_y_ns | 33.41 |  |  | 73.58 | 38.79 |  |
-| params.tau_z_ns | 32.67 |  |  | 74.59 | 37.31 |  |
-| params.x_offset_mv | -0.01217 |  |  | -0.02067 | 0.03787 |  |
-| slicer.offset_mv | 0 |  |  | 0 | 0 |  |
-| slicer.threshold_0_mv | 0.04883 |  |  | 0.04883 | 0.04883 |  |
-| slicer.threshold_1_mv | 0.04883 |  |  | 0.04883 | 0.04883 |  |
-| xnet.xnet_ebrk_neg_mv | -37.7 |  |  | -45.7 | -44.83 |  |
-| xnet.xnet_ebrk_pos_mv | 37.57 |  |  | 44.99 | 44.04 |  |
-| xnet.xnet_inner_us | 57.98 |  |  | 34.01 | 52.67 |  |
-| xnet.xnet_outer_err_pct | 26.94 (missed) |  |  | 40.44 (missed) | 13.51 (missed) | at most 10 (x_net_conductance) |
-| xnet.xnet_outer_us | -126.7 |  |  | -71.88 | -111.8 |  |
 | gm.cinn_unit_ff | 4.435 |  |  | 4.373 | 4.576 |  |
 | gm.cinp_unit_ff | 4.505 |  |  | 4.466 | 4.687 |  |
 | gm.compress_high_pct | 2.326 |  |  | 1.267 | 1.075 |  |
@@ -137,9 +77,69 @@ Corners: ss with res low (ss_reslow), ss at 85 C (ss_hot), ff at 1.62 V and -20 
 | gm.vcn_v | 0.8725 |  |  | 0.8397 | 0.9204 |  |
 | gm.vcp_v | 0.2296 |  |  | 0.413 | 0.2049 |  |
 | gm.vtn_v | 0.5774 |  |  | 0.5211 | 0.6139 |  |
-| ip.bit_errors | 2 (missed) |  |  | 0 (met) | 3 (missed) | at most 0 (function) |
-| ip.crossings | 302 (met) |  |  | 108 (met) | 247 (met) | at least 6 (double_scroll_crossings) |
-| ip.interval_cv | 0.5606 (met) |  |  | 0.7217 (met) | 0.5329 (met) | at least 0.3 (double_scroll_cv) |
-| ip.power_mw | 0.9101 (met) |  |  | 0.6668 (met) | 0.9284 (met) | at most 1.1 (power) |
-| ip.startup_us | 1.062 (met) |  |  | 0.3586 (met) | 0.3066 (met) | at most 5 (startup) |
-| ip.x_positive_fraction | 0.4398 |  |  | 0.7025 | 0.4838 |  |
+| gmb.gm_b8_us | 188.9 |  |  | 110.9 | 166.1 |  |
+| gmb.monotonic | 1 (met) |  |  | 1 (met) | 1 (met) | at least 1 (beta_dac_monotonic) |
+| gmb.ratio_max | 1.148 (met) |  |  | 1.135 (met) | 1.138 (met) | at least 1.12 (beta_dac_high) |
+| gmb.ratio_min | 0.8414 (met) |  |  | 0.8503 (missed) | 0.8491 (met) | at most 0.85 (beta_dac_low) |
+| gmb.step_max_pct | 2.399 (met) |  |  | 2.283 (met) | 2.287 (met) | at most 2.5 (beta_dac_step_max) |
+| gmb.step_min_pct | 1.601 (met) |  |  | 1.443 (met) | 1.462 (met) | at least 1 (beta_dac_step_min) |
+| hold.rearm_delay_ns | 21.85 |  |  | 29.54 | 22.11 |  |
+| hold.rearm_end_s | 2.698e-05 |  |  | 2.865e-05 | 2.698e-05 |  |
+| hold.rearm_start_s | 2.502e-05 |  |  | 2.503e-05 | 2.502e-05 |  |
+| hold.rearm_us | 1.954 |  |  | 3.618 | 1.963 |  |
+| hold.release_s | 8.895e-06 |  |  | 1.592e-05 | 8.795e-06 |  |
+| hold.release_us | 8.895 |  |  | 15.92 | 8.795 |  |
+| hold.window_high_mv | 285.2 |  |  | 314 | 256.9 |  |
+| hold.window_low_mv | 410.7 |  |  | 440.1 | 471 |  |
+| hold.x_cap_ff | 1.007 |  |  | 1.002 | 0.9598 |  |
+| hold.x_current_pa | -0 |  |  | -0 | -0 |  |
+| hold.x_high | 0.2852 |  |  | 0.314 | 0.2569 |  |
+| hold.x_low | -0.4107 |  |  | -0.4401 | -0.471 |  |
+| ip.bit_errors | 0 (met) |  |  | 0 (met) | 0 (met) | at most 0 (function) |
+| ip.crossings | 205 (met) |  |  | 56 (met) | 147 (met) | at least 6 (double_scroll_crossings) |
+| ip.interval_cv | 0.6072 (met) |  |  | 0.4631 (met) | 0.5539 (met) | at least 0.3 (double_scroll_cv) |
+| ip.power_mw | 0.9317 (met) |  |  | 0.684 (met) | 0.9497 (met) | at most 1.1 (power) |
+| ip.startup_us | 0.3186 (met) |  |  | 0.6861 (met) | 0.1946 (met) | at most 5 (startup) |
+| ip.x_positive_fraction | 0.4545 |  |  | 0.5308 | 0.5198 |  |
+| params.a | -1.123 (met) |  |  | -1.123 (met) | -1.126 (met) | -1.1657 to -1.12 (params_a) |
+| params.alpha | 9 (met) |  |  | 9 (met) | 8.999 (met) | 8.82 to 9.18 (params_alpha) |
+| params.alpha_10mhz | 9.18 |  |  | 9.412 | 9.187 |  |
+| params.b | -0.7313 (missed) |  |  | -0.7373 (missed) | -0.7294 (missed) | -0.7286 to -0.7 (params_b) |
+| params.beta_eff | 14.39 (met) |  |  | 14.4 (met) | 14.38 (met) | 13.714 to 14.857 (params_beta) |
+| params.beta_eff_10mhz | 14.71 |  |  | 15.25 | 14.68 |  |
+| params.cx_pf | 3.676 |  |  | 4.456 | 3.699 |  |
+| params.cy_pf | 3.452 |  |  | 4.375 | 3.531 |  |
+| params.cz_pf | 3.4 |  |  | 4.414 | 3.41 |  |
+| params.delay_a_ns | 3.39 |  |  | 5.279 | 3.532 |  |
+| params.delay_b_ns | 3.062 |  |  | 4.422 | 2.941 |  |
+| params.delay_xy_ns | 3.726 |  |  | 5.799 | 3.865 |  |
+| params.delay_zy_ns | 3.599 |  |  | 5.593 | 3.709 |  |
+| params.diode_delay_neg_ns | 5.595 |  |  | 4.793 | 3.832 |  |
+| params.diode_delay_pos_ns | 4.947 |  |  | 6.932 | 4.938 |  |
+| params.ebrk_asym_pct | 0.05984 (met) |  |  | -1.034 (missed) | -1.089 (missed) | -0.1 to 0.1 (params_breakpoints) |
+| params.ebrk_neg_mv | -37.37 |  |  | -45.88 | -44.29 |  |
+| params.ebrk_pos_mv | 37.39 |  |  | 45.41 | 43.81 |  |
+| params.g0_us | 52.46 |  |  | 30.76 | 46.23 |  |
+| params.inner_us | 57.93 |  |  | 34.1 | 52.31 |  |
+| params.lead_z_ns | 0.07696 |  |  | 0.0785 | 0.0713 |  |
+| params.loop_delay_ns | 4.614 (missed) |  |  | 5.667 (missed) | 4.284 (missed) | -0.175 to 0.35 (params_loop_delay) |
+| params.loss_x_g0 | 0.01422 |  |  | -0.01502 | 0.008856 |  |
+| params.loss_y_g0 | 0.431 |  |  | 0.4323 | 0.4321 |  |
+| params.loss_z_g0 | 0.001525 |  |  | 0.002339 | 0.002186 |  |
+| params.outer_asym_pct | -3.429 (missed) |  |  | -3.669 (missed) | -6.716 (missed) | -0.5 to 0.5 (params_outer) |
+| params.outer_growth | 0.3173 |  |  | 0.2403 | 0.2746 |  |
+| params.outer_neg_us | -124.7 |  |  | -71.4 | -108.8 |  |
+| params.outer_pos_us | -129 |  |  | -74.06 | -116.4 |  |
+| params.tau_spread_pct | 8.595 (missed) |  |  | 1.841 (met) | 8.809 (missed) | at most 3 (node_time_constants) |
+| params.tau_x_ns | 70.07 |  |  | 144.8 | 80.02 |  |
+| params.tau_y_ns | 65.81 |  |  | 142.2 | 76.38 |  |
+| params.tau_z_ns | 64.34 |  |  | 142.3 | 73.27 |  |
+| params.x_offset_mv | -0.01099 |  |  | -0.02296 | 0.03612 |  |
+| slicer.offset_mv | 0 |  |  | 0 | 0 |  |
+| slicer.threshold_0_mv | 0.03662 |  |  | 0.03662 | 0.03662 |  |
+| slicer.threshold_1_mv | 0.03662 |  |  | 0.03662 | 0.03662 |  |
+| xnet.xnet_ebrk_neg_mv | -37.7 |  |  | -45.7 | -44.83 |  |
+| xnet.xnet_ebrk_pos_mv | 37.57 |  |  | 44.99 | 44.04 |  |
+| xnet.xnet_inner_us | 57.98 |  |  | 34.01 | 52.67 |  |
+| xnet.xnet_outer_err_pct | 26.94 (missed) |  |  | 40.44 (missed) | 13.51 (missed) | at most 10 (x_net_conductance) |
+| xnet.xnet_outer_us | -126.7 |  |  | -71.88 | -111.8 |  |

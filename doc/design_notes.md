@@ -104,9 +104,9 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Drawn core
 
-**The first drawn core lagged 4.7 to 7.7 ns.** The fold and mirror nodes of every cell ran on metal2 tracks at the minimum pitch, where side coupling came to about 0.27 fF/um, and each cell's tracks crossed whole rows shared with other cells. That gave 7 to 27 fF a unit on each internal node, against about 7 fF of devices. The tracks now sit at twice the pitch and stop at their own net's last contact, and each cell has its own block. The wiring is now 22 to 27 fF a unit summed over the seven internal nodes (39 fF on the three-unit loss cell, whose fixed overhead is shared by fewer units), and the cells lag 3.7 to 5.1 ns on the parameters bench (tt, ss and ff). The core grew to 57,308 um2.
+**The first drawn core lagged 4.7 to 7.7 ns.** The fold and mirror nodes of every cell ran on metal2 tracks at the minimum pitch, where side coupling came to about 0.27 fF/um, and each cell's tracks crossed whole rows shared with other cells. That gave 7 to 27 fF a unit on each internal node, against about 7 fF of devices. The tracks now sit at twice the pitch and stop at their own net's last contact, and each cell has its own block. The wiring is now 22 to 27 fF a unit summed over the seven internal nodes (39 fF on the three-unit loss cell, whose fixed overhead is shared by fewer units), and the cells lag 3.5 to 5.0 ns on the parameters bench (tt, ss and ff). The core grew to 57,308 um2.
 
-**With nodes of about 2.9 pF the drawn core ran in the large periodic orbit.** The lag was then near 0.07 tau. A scan of the three MIM arrays on the extracted core alone showed the +-0.75 V orbit at every corner up to about 3.2 pF a node and the double scroll at tt, ss and ff from about 3.5 pF. Arrays of 75, 88 and 102 units, about 4.2 pF a node with the wiring, bring the lag back to 0.04 tau as on the schematic, at half the oscillation frequency (90 to 100 sign changes of x in 35 us).
+**With nodes of about 2.9 pF the drawn core ran in the large periodic orbit.** The lag was then near 0.07 tau. A scan of the three MIM arrays on the extracted core alone showed the +-0.75 V orbit at every corner up to about 3.2 pF a node and the double scroll at tt, ss and ff from about 3.5 pF. Arrays of 75, 88 and 102 units, about 4.2 pF a node with the wiring, bring the lag back to 0.04 tau as on the schematic, at half the oscillation frequency (90 to 100 sign changes of x in 35 us). The time constants are then 96 to 101 ns at tt against the specification's 50 ns, which stays open until the cells' wiring is a small share of their device capacitance.
 
 **With 75, 88 and 102 units the low-voltage yield was 27 of 30 at -20 C and at 85 C.** The three misses at -20 C ran in a +-0.45 V orbit with regular intervals, the misses at 85 C in a small periodic orbit or one scroll. Rerunning the same mismatch samples with every array 10% larger or smaller showed that the larger arrays lose more samples at 85 C and mend none at -20 C, while the smaller ones (68, 79 and 92 units) mend two samples at 85 C and one at -20 C and break none: 28 of 30 at -20 C and 29 of 30 at 85 C. A smaller x array alone (63 units), which would bring the three nodes' time constants closer at tt and ff, lost two more samples at -20 C to the large orbit, so x stays at 68 units and the time-constant spread stays open.
 
