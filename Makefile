@@ -2,12 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 MAGIC ?= magic
+VERILATOR ?= verilator
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IP_RUN := build/signoff/aegrng.sim.ip/spec/ip/tt
 
-.PHONY: test unit layout extracted signoff pending ip long crossings layout-plot clean
+.PHONY: test unit layout extracted model signoff pending ip long crossings layout-plot clean
 
 test: unit layout signoff pending
 
@@ -29,7 +30,16 @@ build/extracted/core_merged.spice: build/layout/core.gds layout/extract.toml scr
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) scripts/merge_parallel.py build/extracted/core.spice $@
 
-signoff: layout extracted
+# the real-number model under Verilator, with the testbench that the benches run
+model: build/model/obj/Vmodel_tb
+
+build/model/obj/Vmodel_tb: model/aegrng_model.sv model/model_tb.sv
+	mkdir -p build/model
+	$(VERILATOR) --binary --timing -O3 -Wno-fatal --top-module model_tb -Mdir build/model/obj \
+	    -CFLAGS -O3 model/aegrng_model.sv model/model_tb.sv
+	test -x $@
+
+signoff: layout extracted model
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

@@ -17,6 +17,10 @@ import re
 import subprocess
 import sys
 
+import bench_decks
+import bit_statistics
+import model_runner
+
 G0_NOMINAL = 40e-6
 ALPHA = 9.0
 BETA = 100.0 / 7.0
@@ -35,6 +39,7 @@ HIGH_HZ = 10e6
 DELAY_WINDOW = 0.015
 OUTER_FOCUS = complex(0.185, 3.047)
 NGSPICE_MINUTES = 20
+MODEL_BITS = 100000
 
 
 class ParameterError(Exception):
@@ -329,18 +334,93 @@ def read_admittances(path):
     return low, high
 
 
-def read_offset(path):
+def read_offsets(path):
+    """Currents into x, y and z' with every state at VCM, from the operating point."""
     if not os.path.isfile(path):
         raise ParameterError(f"{path}: no such file")
     with open(path) as handle:
         text = handle.read()
-    found = re.search(r"ix_zero\s*=\s*(" + NUMBER + ")", text)
-    if not found:
-        raise ParameterError(f"{path}: no ix_zero")
-    return float(found.group(1))
+    currents = {}
+    for node in "xyz":
+        found = re.search(rf"i{node}_zero\s*=\s*(" + NUMBER + ")", text)
+        if not found:
+            raise ParameterError(f"{path}: no i{node}_zero")
+        currents[node] = float(found.group(1))
+    return currents
 
 
-def figures_from(folder):
+def read_codes(path):
+    """Lines 'code current' of gm_b at 1 kHz: current into z' per volt of y."""
+    if not os.path.isfile(path):
+        raise ParameterError(f"{path}: no such file")
+    codes = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise ParameterError(f"{path}:{number}: unreadable line")
+            try:
+                code, current = int(fields[0]), float(fields[1])
+            except ValueError:
+                raise ParameterError(f"{path}:{number}: not a number") from None
+            if not 0 <= code <= 15 or not -current > 0.0:
+                raise ParameterError(f"{path}:{number}: code {code} gives gm_b {-current:.3g} S")
+            codes[code] = -current
+    return codes
+
+
+def model_parameters(figures, low, offsets, codes, code):
+    """Parameters of the real-number model, in SI units, from one run's measurements.
+
+    The x node's dc curve fixes go_x as the mean outer conductance, so that the diode's own
+    outer slopes carry only the difference of the two. gm_b at the other codes scales from the
+    run's code by the code sweep, because only that code's gm_b has its 10 MHz figures.
+    """
+    inner = figures["inner_us"] * 1e-6
+    outer_pos = figures["outer_pos_us"] * 1e-6
+    outer_neg = figures["outer_neg_us"] * 1e-6
+    go_x = -(outer_pos + outer_neg) / 2.0
+    gm_a = low[("x", "y")].real
+    gm_xy = low[("y", "x")].real
+    gm_b = -low[("z", "y")].real
+    loop = (figures["delay_zy_ns"] + figures["delay_b_ns"] - figures["lead_z_ns"]) * 1e-9
+    parameters = {
+        "cx": figures["cx_pf"] * 1e-12,
+        "cy": figures["cy_pf"] * 1e-12,
+        "cz": figures["cz_pf"] * 1e-12,
+        "gm_a": gm_a,
+        "go_x": go_x,
+        "gd_inner": inner + go_x,
+        "gd_outer_pos": outer_pos + go_x,
+        "gd_outer_neg": outer_neg + go_x,
+        "e_pos": figures["ebrk_pos_mv"] * 1e-3,
+        "e_neg": figures["ebrk_neg_mv"] * 1e-3,
+        "vos_x": offsets["x"] / gm_a,
+        "gm_xy": gm_xy,
+        "go_y": -low[("y", "y")].real,
+        "gm_zy": low[("y", "z")].real,
+        "vos_y": offsets["y"] / gm_xy,
+        "go_z": -low[("z", "z")].real,
+        "vos_z": -offsets["z"] / gm_b,
+        # the model has no lead, so a measured lead counts as no delay
+        "delay_a": max(0.0, figures["delay_a_ns"] * 1e-9),
+        "delay_xy": max(0.0, figures["delay_xy_ns"] * 1e-9),
+        "delay_loop": max(0.0, loop),
+    }
+    if codes:
+        if code not in codes:
+            raise ParameterError(f"code sweep has no code {code}")
+        for each, value in codes.items():
+            parameters[f"gm_b{each}"] = gm_b * value / codes[code]
+    else:
+        parameters[f"gm_b{code}"] = gm_b
+    return parameters
+
+
+def figures_from(folder, code=8):
+    """Figures of one run, and the model's parameters from the same files."""
     low, high = read_admittances(os.path.join(folder, "admittance.txt"))
     figures = small_signal_figures(low, high, 2.0 * math.pi * HIGH_HZ)
     gain_xy = low[("x", "y")].real
@@ -364,28 +444,31 @@ def figures_from(folder):
 
     # inside the breakpoints a current error I into x shifts f(x) by I / (72/7 g0)
     inner_gain = gain_xy * (-A_SLOPE)
-    figures["x_offset_mv"] = 1e3 * read_offset(os.path.join(folder, "offset.txt")) / inner_gain
-    return figures
+    offsets = read_offsets(os.path.join(folder, "offset.txt"))
+    figures["x_offset_mv"] = 1e3 * offsets["x"] / inner_gain
+    codes_path = os.path.join(folder, "codes.txt")
+    codes = read_codes(codes_path) if os.path.isfile(codes_path) else {}
+    return figures, model_parameters(figures, low, offsets, codes, code)
 
 
-def deck_text(header, netlist, root, vdd):
-    defined = set()
-    with open(netlist) as handle:
-        for line in handle:
-            found = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-            if found:
-                defined.add(found.group(1).lower())
-    own = []
-    for block in ("gm_cell", "gm_bias", "chua_diode", "bias_tree", "vcm_buffer", "hold_control",
-                  "slicer", "core", "aegrng"):
-        if block not in defined:
-            own.append(f".include {root}/spice/{block}.sp")
-    own = "\n".join(own)
+def code_levels(code, vdd):
+    return [float(vdd) if (code >> bit) & 1 else 0.0 for bit in range(4)]
+
+
+def deck_text(header, netlist, root, vdd, code=8, codes=()):
+    own = "\n".join(bench_decks.own_includes(netlist, root))
     ramp = RAMP_TOP / RAMP_RATE
+    levels = "\n".join(f"vb{bit} b{bit} 0 {level:g}" for bit, level in enumerate(code_levels(code, vdd)))
+    sweep = []
+    for each in codes:
+        sweep += [f"alter vb{bit} dc = {level:g}" for bit, level in enumerate(code_levels(each, vdd))]
+        sweep += ["ac lin 1 1k 1k", "let re = real(i(vzs))", f'echo "{each} $&re" >> codes.txt']
+    sweep += [f"alter vb{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd))]
+    sweep = "\n".join(sweep) if codes else ""
     return f"""aegrng core parameters
 .include {header}
 .include {netlist}
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include {bench_decks.STANDARD_CELLS}
 {own}
 .include {root}/benches/iref_source.inc
 
@@ -395,10 +478,7 @@ def deck_text(header, netlist, root, vdd):
 vsupply vdd 0 {vdd}
 xref iref vss iref_source
 vss vss 0 0
-vb3 b3 0 {vdd}
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+{levels}
 vclock clk 0 0
 xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
 
@@ -417,7 +497,11 @@ set wr_vecnames
 
 op
 let ix_zero = i(vxs)
+let iy_zero = i(vys)
+let iz_zero = i(vzs)
 echo "ix_zero = $&ix_zero" > offset.txt
+echo "iy_zero = $&iy_zero" >> offset.txt
+echo "iz_zero = $&iz_zero" >> offset.txt
 
 echo "" > admittance.txt
 foreach driven x y z
@@ -435,6 +519,12 @@ foreach driven x y z
   end
 end
 alter vxs acmag = 0
+
+* gm_b over the beta codes
+echo "" > codes.txt
+alter vys acmag = 1
+{sweep}
+alter vys acmag = 0
 
 * triangle through both breakpoints at {RAMP_RATE * 1e-6:g} mV/ns
 tran 0.2n {5 * ramp:.6e} 0 0.2n
@@ -462,31 +552,39 @@ wrdata sweep.dat state ix
 """
 
 
-def run_bench():
-    folder = os.environ.get("SIGNOFF_DIR", "")
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    vdd = os.environ.get("SIGNOFF_VDD", "")
-    if not (folder and header and netlist and vdd):
-        raise ParameterError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+def simulate(folder, header, netlist, vdd, code=8, codes=(), name="parameters"):
+    """One run of the parameters deck in folder; returns its figures and model parameters."""
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    deck = os.path.join(folder, "parameters.sp")
-    with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, root, vdd))
-    with open(os.path.join(folder, "parameters.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=NGSPICE_MINUTES * 60)
-    with open(os.path.join(folder, "parameters.log")) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
-        raise ParameterError(f"ngspice failed, see {folder}/parameters.log")
-    return figures_from(folder)
+    try:
+        bench_decks.run(folder, name, deck_text(header, netlist, root, vdd, code, codes), NGSPICE_MINUTES)
+    except bench_decks.DeckError as error:
+        raise ParameterError(str(error)) from None
+    return figures_from(folder, code)
+
+
+def signoff_environment():
+    values = [os.environ.get(name, "") for name in
+              ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")]
+    if not all(values):
+        raise ParameterError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    return values
+
+
+def run_bench():
+    """The parameters bench: the figures, then the model's ones fraction on this run's parameters
+    (the mismatch samples give the spread of the ones fraction that the x-loop offsets cause)."""
+    folder, header, netlist, vdd = signoff_environment()
+    figures, parameters = simulate(folder, header, netlist, vdd)
+    bits, rearms, _ = model_runner.run(folder, "model", parameters, MODEL_BITS)
+    figures["ones_fraction"] = bit_statistics.ones_fraction(bits)
+    figures["model_rearms"] = len(rearms)
+    return figures
 
 
 def main(arguments):
     try:
-        figures = figures_from(arguments[0]) if arguments else run_bench()
-    except (ParameterError, subprocess.TimeoutExpired) as error:
+        figures = figures_from(arguments[0])[0] if arguments else run_bench()
+    except (ParameterError, model_runner.ModelError, subprocess.TimeoutExpired) as error:
         print(f"core_parameters: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -191,3 +191,60 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ModelParameters(unittest.TestCase):
+
+    def figures(self, outer_pos=-G0 * 18 / 7, outer_neg=-G0 * 18 / 7):
+        low, high = admittances(lag_zy=2e-9, lag_b=1e-9)
+        figures = parameters.small_signal_figures(low, high, 2 * math.pi * 10e6)
+        figures.update({"inner_us": 1e6 * G0 * 9 / 7, "outer_pos_us": 1e6 * outer_pos,
+                        "outer_neg_us": 1e6 * outer_neg, "ebrk_pos_mv": 40.0, "ebrk_neg_mv": -39.0})
+        return figures, low
+
+    def test_ideal_core(self):
+        figures, low = self.figures()
+        model = parameters.model_parameters(figures, low, {"x": 3.6e-9, "y": 0.0, "z": 1.0e-9}, {}, 8)
+        self.assertAlmostEqual(model["go_x"] / G0, 18 / 7)
+        self.assertAlmostEqual(model["gd_inner"] / G0, 27 / 7)
+        self.assertAlmostEqual(model["gd_outer_pos"], 0.0)
+        self.assertAlmostEqual(model["e_neg"], -39e-3)
+        self.assertAlmostEqual(model["vos_x"], 3.6e-9 / (9 * G0))
+        self.assertAlmostEqual(model["vos_z"], -1.0e-9 / ((25 / 7) * G0))
+        self.assertAlmostEqual(model["delay_loop"], 3e-9, delta=1e-12)
+        self.assertAlmostEqual(model["gm_b8"] / G0, 25 / 7)
+
+    def test_outer_difference_splits_both_ways(self):
+        for sign in (1, -1):
+            figures, low = self.figures(-G0 * (18 / 7 + sign * 0.1), -G0 * (18 / 7 - sign * 0.1))
+            model = parameters.model_parameters(figures, low, {"x": 0.0, "y": 0.0, "z": 0.0}, {}, 8)
+            self.assertAlmostEqual(model["gd_outer_pos"] / G0, -sign * 0.1)
+            self.assertAlmostEqual(model["gd_outer_neg"] / G0, sign * 0.1)
+
+    def test_code_sweep_scales_gm_b(self):
+        figures, low = self.figures()
+        codes = {code: 1e-4 * (42 + code) / 50 for code in range(16)}
+        model = parameters.model_parameters(figures, low, {"x": 0.0, "y": 0.0, "z": 0.0}, codes, 8)
+        self.assertAlmostEqual(model["gm_b0"] / model["gm_b8"], 42 / 50)
+        self.assertAlmostEqual(model["gm_b8"] / G0, 25 / 7)
+
+    def test_sweep_without_the_run_code_fails(self):
+        figures, low = self.figures()
+        with self.assertRaises(parameters.ParameterError):
+            parameters.model_parameters(figures, low, {"x": 0.0, "y": 0.0, "z": 0.0}, {0: 1e-4}, 8)
+
+    def test_garbled_code_line_fails(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("0 -1e-4\n1 nonsense\n")
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        with self.assertRaises(parameters.ParameterError):
+            parameters.read_codes(handle.name)
+
+    def test_offsets_need_all_three_nodes(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("ix_zero = 1e-9\niy_zero = 2e-9\n")
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        with self.assertRaises(parameters.ParameterError):
+            parameters.read_offsets(handle.name)

@@ -226,6 +226,24 @@ class BitErrors(unittest.TestCase):
             metrics.bit_errors(self.time, state, self.clock, [0.0] * len(state), VDD / 2, 5e-6, 40e-6)
 
 
+class Rms(unittest.TestCase):
+
+    def test_sine(self):
+        time = [index * 1e-9 for index in range(50001)]
+        values = [0.08 * math.sin(2 * math.pi * 1e6 * moment) for moment in time]
+        self.assertAlmostEqual(metrics.rms_between(time, values, 5e-6, 45e-6), 0.08 / math.sqrt(2), delta=1e-4)
+
+    def test_square_wave(self):
+        time = [index * 1e-9 for index in range(20001)]
+        values = [0.05 if int(moment * 2e6) % 2 else -0.05 for moment in time]
+        self.assertAlmostEqual(metrics.rms_between(time, values, 1e-6, 19e-6), 0.05, delta=1e-3)
+
+    def test_truncated_record_fails(self):
+        time = [index * 1e-9 for index in range(1000)]
+        with self.assertRaises(metrics.WaveformError):
+            metrics.rms_between(time, [0.0] * 1000, 0.0, 5e-6)
+
+
 class PositiveFraction(unittest.TestCase):
     def test_sine_spends_half_its_time_above_zero(self):
         time = samples(stop=40e-6, step=5e-9)

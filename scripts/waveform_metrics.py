@@ -216,6 +216,11 @@ def mean_between(time, values, start, stop):
     return total / (stop - start)
 
 
+def rms_between(time, values, start, stop):
+    """Root mean square of values from start to stop, from the trapezoidal mean of the square."""
+    return math.sqrt(mean_between(time, [value * value for value in values], start, stop))
+
+
 def positive_fraction(time, values, start):
     """Share of the time from start to the end of the record during which values is above zero."""
     stop = time[-1]

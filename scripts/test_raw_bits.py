@@ -1,0 +1,77 @@
+import unittest
+
+import numpy
+
+import raw_bits
+
+
+class SlicerFigures(unittest.TestCase):
+
+    def test_offset_and_threshold(self):
+        figures = raw_bits.slicer_figures("threshold_0_mv = 3\nthreshold_1_mv = -1\noffset_mv = 2\n")
+        self.assertAlmostEqual(figures["vth_slicer"], 1e-3)
+        self.assertAlmostEqual(figures["vos_slicer"], -2e-3)
+
+    def test_missing_threshold_fails(self):
+        with self.assertRaises(raw_bits.BitsError):
+            raw_bits.slicer_figures("threshold_0_mv = 3\nerror: offset not measured\n")
+
+
+class Search(unittest.TestCase):
+
+    def stream(self, ones, seed):
+        return (numpy.random.default_rng(seed).random(100000) < ones).astype(int)
+
+    def test_fair_stream_qualifies(self):
+        figures, qualifies = raw_bits.judge(self.stream(0.5, 1), [])
+        self.assertTrue(qualifies)
+        self.assertLess(abs(figures["lag1"]), 0.01)
+
+    def test_biased_streams_fail_both_ways(self):
+        for ones in (0.47, 0.53):
+            _, qualifies = raw_bits.judge(self.stream(ones, 2), [])
+            self.assertFalse(qualifies)
+
+    def test_far_lag_rejects(self):
+        bits = self.stream(0.5, 3)
+        generator = numpy.random.default_rng(4)
+        for index in range(600, len(bits)):
+            if generator.random() < 0.3:
+                bits[index] = bits[index - 600]
+        figures, qualifies = raw_bits.judge(bits, [])
+        self.assertFalse(qualifies)
+        self.assertEqual(figures["worst_lag"], 600)
+
+    def test_rearm_rejects(self):
+        _, qualifies = raw_bits.judge(self.stream(0.5, 5), [12e-6])
+        self.assertFalse(qualifies)
+
+    def result(self, ones, lag1, ok):
+        return ({"ones": ones, "lag1": lag1, "worst": 0.0, "rearms": 0}, ok)
+
+    def test_smallest_lag1_wins_in_either_order(self):
+        for order in ((3, 9), (9, 3)):
+            results = {order[0]: self.result(0.5, 0.010, True), order[1]: self.result(0.5, -0.004, True),
+                       12: self.result(0.5, 0.001, False)}
+            self.assertEqual(raw_bits.choose(results), (order[1], True))
+
+    def test_nearest_miss_when_none_qualifies(self):
+        results = {1: self.result(0.53, 0.0, False), 2: self.result(0.512, 0.0, False)}
+        self.assertEqual(raw_bits.choose(results), (2, False))
+
+
+class Worst(unittest.TestCase):
+
+    def test_farthest_ones_and_largest_lag1_both_orders(self):
+        finals = {"a": (0.507, 0.004), "b": (0.489, -0.015), "c": (0.5, 0.01)}
+        self.assertEqual(raw_bits.worst(finals), (0.489, 0.015))
+        finals = {"a": (0.489, 0.01), "b": (0.507, -0.015)}
+        self.assertEqual(raw_bits.worst(finals), (0.489, 0.015))
+
+    def test_no_runs_fail(self):
+        with self.assertRaises(raw_bits.BitsError):
+            raw_bits.worst({})
+
+
+if __name__ == "__main__":
+    unittest.main()

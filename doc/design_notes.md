@@ -121,3 +121,13 @@ Failures met while building the first cut, each with its cause and the fix that 
 **Bits near zero crossings of x were wrong, worst at ss.** With x ramped through VCM at 5 mV/ns, the slicer decided on x as it was 2.0 ns before the clock edge at tt, 1.3 ns at ff and 21 ns at ss (1.62 V, -20 C). The minimum nfet_01v8 and pfet_01v8 swap switches were about 0.4 Mohm at ss into about 66 fF on each preamp gate (w=8, l=1 with its Miller capacitance), and the 110 kohm preamp loads added a 1.5 ns pole at every corner. The switches are now lvt transmission gates (pfet w=1.5, nfet w=1, both l=0.35, about 13 kohm at ss), the preamp input is 3 um2 a side under a cascode whose gate is on vdd, which leaves each gate node near 30 fF, and the loads are 37 kohm at about 10 uA a side. The aperture is now 0.34, 0.51 and 0.31 ns at tt, ss and ff (row slicer_aperture).
 
 **The larger swap switches kicked x by 1 to 2 mV.** swap_n lagged swap by an inverter, so the charge released by the outgoing switches stayed on x until the incoming ones took it back. A pass gate now delays the true gate line to match, and the nfet is sized so that its channel charge cancels the pfet's, which brings the kick to 0.24 mV. The offset sigma went from 2.2 to 2.4 mV at tt (2.7 mV at ff), and the slicer's current from 11.1 to 24.8 uA.
+
+## Model and raw bits
+
+**The model's integration step.** Verilator runs the model's Heun loop at about 40 ns of CPU a step. At a 1 ns step 10^6 bits took 50 s, which would put the bits bench over its 8 minutes a corner with four supply and temperature conditions. The benches run at a 2 ns step (0.02 tau). On the normalised equations at tau = 100 ns, 10^5 bits gave a ones fraction of 0.499 and a lag-1 of 0.059 at 1 ns, and 0.500 and 0.047 at 2 ns, which is within the scatter of one chaotic record of that length.
+
+**Diode off is not a dead oscillator in this core.** The x node takes its inner slope from the current-switch diode on top of gm_x's loss, so with the diode off the x node keeps the outer slope everywhere and the origin becomes the weakly unstable outer focus. On the model x then runs out to the window detector, which re-arms the hold every few microseconds. That case is kept as the re-arming model of the health bench. The 0101 stream of a dead oscillator comes from the model with every transconductor off (the bias tree's reference lost), where x rests at VCM and the slicer decides on its own offset.
+
+**The raw bits are correlated at 1 Mb/s (bits_ones, bits_lag1 open).** The drawn core's time constant is 96 to 101 ns at tt, twice the specification's 50 ns (see Drawn core), so the slicer samples x every 10 tau instead of 20. On the extracted core's parameters at tt the lag-1 autocorrelation over the 16 beta codes runs from -0.48 to +0.39, and lag 2 exceeds 0.05 at every code, so no code passes the search (bits bench of 2026-12-24, tt). The code with the smallest shortfall (6) gives 0.533 ones and 0.005 of lag-1 at the corner, but a lag-1 of 0.21 at 85 C and 1.62 V, because tau moves with temperature and the sampling then lands on another part of the autocorrelation. The fix is the time constant itself, with the cells' wiring cut so that the nodes can carry 2 pF.
+
+**The oscillator's offsets are far too large for the raw bits (model_ones_mismatch open).** On the thirty mismatch samples of the parameters bench at tt the model's ones fraction runs from 0 to 0.97, and 13 of the 30 samples run out to the window detector again and again. The runaway follows the offset of gm_b: in sample 20 the z' loop's input offset is -6.6 mV, which forces the mean of y to +6.6 mV, a third of y's swing, and the model with that one offset set to zero keeps its double scroll. The unit transconductor's mirror and cascode fingers set its random offset (see x_loop_offset), so the cure is larger mirror devices in the unit, at the cost of capacitance on every node.
