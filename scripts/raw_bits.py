@@ -9,7 +9,8 @@ never re-arms, the ones fraction lies within 0.49 to 0.51 and no autocorrelation
 to 1000 exceeds 0.05 in magnitude; of those the smallest lag-1 magnitude wins. The chosen
 code is then held while the blocks run again at -20 and 85 C and at 1.62 and 1.98 V on the
 corner's process, and 1e6 bits at each of these and at the corner itself give the worst ones
-fraction and lag-1. The 2 Mb/s figures come from the corner's own parameters.
+fraction and lag-1. A condition that is the corner's own runs once. The 2 Mb/s figures come
+from the corner's own parameters.
 """
 
 import os
@@ -91,6 +92,15 @@ def worst(finals):
     return ones, max(abs(lag1) for _, lag1 in finals.values())
 
 
+def same_condition(temp, supply):
+    try:
+        corner_temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        corner_vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    except ValueError:
+        raise BitsError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
+    return abs(corner_temp - temp) < 0.01 and abs(corner_vdd - supply) < 1e-4
+
+
 def blocks(folder, header, netlist, vdd, name, code, codes=()):
     """Model parameters from the parameters deck and the slicer bench at one condition."""
     _, parameters = core_parameters.simulate(folder, header, netlist, vdd, code, codes, name=name)
@@ -114,6 +124,9 @@ def run_bench():
 
     runs = {"corner": corner}
     for temp, supply in CONDITIONS:
+        # the corner's own temperature and supply are already in the corner's run
+        if same_condition(temp, supply):
+            continue
         name = f"{'m' if temp < 0 else ''}{abs(temp):.0f}c_{supply:.2f}".replace(".", "v")
         condition_header = bench_decks.header_at(header, folder, f"header_{name}", temp, supply)
         runs[name] = blocks(folder, condition_header, netlist, f"{supply:g}", name, code)

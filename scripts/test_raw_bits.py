@@ -1,4 +1,5 @@
 import unittest
+import unittest.mock
 
 import numpy
 
@@ -58,6 +59,20 @@ class Search(unittest.TestCase):
     def test_nearest_miss_when_none_qualifies(self):
         results = {1: self.result(0.53, 0.0, False), 2: self.result(0.512, 0.0, False)}
         self.assertEqual(raw_bits.choose(results), (2, False))
+
+
+class Condition(unittest.TestCase):
+
+    def test_corner_condition_is_recognised(self):
+        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_TEMP": "-20", "SIGNOFF_VDD": "1.62"}):
+            self.assertTrue(raw_bits.same_condition(-20.0, 1.62))
+            self.assertFalse(raw_bits.same_condition(-20.0, 1.98))
+            self.assertFalse(raw_bits.same_condition(85.0, 1.62))
+
+    def test_garbled_environment_fails(self):
+        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_TEMP": "cold", "SIGNOFF_VDD": "1.62"}):
+            with self.assertRaises(raw_bits.BitsError):
+                raw_bits.same_condition(-20.0, 1.62)
 
 
 class Worst(unittest.TestCase):
