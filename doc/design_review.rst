@@ -97,8 +97,8 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - blocking (raw bits)
      - Systematic x-loop offset under 50 uV, breakpoints equal within 0.1%, a beta search at
        each corner on the model, and the ones fraction over 30 mismatch samples in the datasheet.
-     - row diode_breakpoint_symmetry and gm_zero_input now; the bits rows and the model's
-       mismatch run are pending with the model
+     - rows diode_breakpoint_symmetry and gm_zero_input, the bits bench's search (rows
+       bits_ones and bits_lag1, pending) and row model_ones_mismatch (pending)
    * - R12
      - The core's damping near 10 MHz was trimmed at tt. Cells lagged by 2.2 to 3.4 ns, and
        gm_a's x input and the diode's linear stage cancelled to 9/7 g0, so their delay
@@ -147,7 +147,8 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
        2.5 mV.
      - blocking (raw bits)
      - x-loop offset budget of 3 sigma at most 2 mV as an input shift of f(x).
-     - row x_loop_offset (30 samples, 3 sigma, tt), then the model's 30-sample ones fraction
+     - row x_loop_offset (30 samples, 3 sigma, tt), then row model_ones_mismatch, the model's
+       ones fraction on each of the 30 samples (both pending)
    * - R18
      - The first cut drew 1.012 mW against 1.1 mW, with no room for rule 1.
      - margin
@@ -167,8 +168,8 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
        both health tests.
      - blocking (health test)
      - HOLD leaves the IP as a pin, high while the states are held.
-     - row kick_hold_pulses; the health-test logic, which ignores bits while HOLD is high and
-       faults on any re-arm, is pending
+     - row kick_hold_pulses, and row health_bench, whose re-arming model (diode off, so x runs
+       out to the window detector) must raise FAULT at the first re-arm
    * - R21
      - A 1% symmetry allowance moves the time above zero to about 0.51.
      - margin
@@ -185,7 +186,7 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - cosmetic
      - The parameters bench converts a current error into x by 72/7 g0, valid inside the
        breakpoints, and says so.
-     - row x_loop_offset; the model's mismatch run is the final judge (pending)
+     - row x_loop_offset, and row model_ones_mismatch as the final judge (both pending)
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and
@@ -206,15 +207,19 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - A second repetition count with the cutoff of 41 on the raw bit XORed with a bit that
        toggles at each valid sample, and a model run with the diode off in the health
        bench.
-     - pending with the health-test logic (listed in signoff/pending)
+     - row health_bench. In this core the diode off does not stop the oscillator: the x node
+       keeps the outer slope everywhere and runs away, which the re-arm check catches (R20).
+       The 0101 case is the model with every transconductor off, x at VCM and a 2 mV slicer
+       offset.
    * - P3
      - A periodic orbit can have an interval CV of 0.5, a ones fraction of 0.50 and a lag-1
        autocorrelation near 0 while it repeats every four bits, so a beta search on lag-1
        alone can choose a periodic code.
      - blocking (raw bits)
-     - The search and the final 10^6-bit run reject a code whose bit autocorrelation
-       exceeds 0.05 in magnitude at any lag from 2 to 1,000.
-     - pending with the model's bits bench
+     - The search rejects a code whose bit autocorrelation exceeds 0.05 in magnitude at any
+       lag from 2 to 1,000.
+     - the bits bench (rows bits_ones and bits_lag1, pending). The final run judges ones and
+       lag-1 only.
    * - P4
      - A code found at one temperature and supply is kept by the chip over the whole range,
        while tau moves by 20 to 30% with temperature at a fixed bias, and lag-1 moves with
@@ -223,7 +228,8 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - margin (raw bits)
      - One code for each process corner, held while the model runs with block parameters
        from -20 and 85 C at 1.62 and 1.98 V, judged on the worst figure.
-     - pending with the model's bits bench
+     - the bits bench, whose bits_ones and bits_lag1 are the worst over the corner and its
+       four conditions (both pending)
    * - P5
      - The x-loop offset budget of 2 mV sigma is about twice the offset that moves the ones
        fraction past 0.707 (the 0.5 bit min-entropy bound), and no row judges the ones
@@ -232,4 +238,5 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - The ones fraction against x-loop offset is computed on the normalised equations, the
        offset budget is set to keep 3 sigma within 0.293 to 0.707, and the 30-sample ones
        fraction on the model gates layout.
-     - pending with the model; the offset budget stays open until that computation is made
+     - row model_ones_mismatch (pending: 0 to 0.97 over the 30 samples), and row
+       model_ones_mid at the nominal corners
