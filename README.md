@@ -1,6 +1,6 @@
 # aegrng
 
-aegrng is a continuous-time chaotic entropy source for SKY130. A Chua oscillator, built by the state-variable GmC method from open-loop transconductors and three integrating capacitors, runs in its double-scroll regime. A StrongARM slicer with an input swap turns the sign of the state x into one raw bit at each rising CLK edge, at 1 Mb/s from a 1.8 V supply. The circuits are hand-written SPICE on the sky130A kit, and the oscillator core is drawn by a Magic Tcl script, whose extracted netlist stands in every whole-IP run. The real-number model, the health-test logic and the datasheet are not done yet, and signoff/pending lists every open item.
+aegrng is a continuous-time chaotic entropy source for SKY130. A Chua oscillator, built by the state-variable GmC method from open-loop transconductors and three integrating capacitors, runs in its double-scroll regime. A StrongARM slicer with an input swap turns the sign of the state x into one raw bit at each rising CLK edge, at 1 Mb/s from a 1.8 V supply. The circuits are hand-written SPICE on the sky130A kit, and the oscillator core is drawn by a Magic Tcl script, whose extracted netlist stands in every whole-IP run. A real-number SystemVerilog model of the core and slicer, run under Verilator, gives the long bit records, and synthesisable health-test logic watches the bits and drives a sticky FAULT. The datasheet is doc/datasheet.md, and signoff/pending lists every open item.
 
 ```
           IREF                        B[3:0]
@@ -31,7 +31,7 @@ The drawn cells lag 3.5 to 5.0 ns, about twice the schematic's, and the double s
 
 ## Results
 
-The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance extraction of build/layout/core.gds, its parallel fingers merged by scripts/merge_parallel.py) with the other blocks as schematics. The block rows run on the block schematics. Figures are from the sign-off run of 2026-12-24 finished at 08:01 UTC (`make signoff`, reports in build/signoff/aegrng/ and build/signoff/core/), which ended SIGNOFF OPEN for aegrng and SIGNOFF PASS for core.
+The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance extraction of build/layout/core.gds, its parallel fingers merged by scripts/merge_parallel.py) with the other blocks as schematics. The block rows run on the block schematics. Figures are from the sign-off run of 2026-12-24 finished at 08:01 UTC (`make signoff`, reports in build/signoff/aegrng/ and build/signoff/core/), which ended SIGNOFF OPEN for aegrng and SIGNOFF PASS for core. The model, raw-bit and health-test rows are from the sign-off run of 2026-12-24 finished at 12:19 UTC (`make signoff`), which gave the transistor rows above unchanged, SIGNOFF OPEN for aegrng with all three planted faults caught, and SIGNOFF PASS for core. The model rows take their parameters from the parameters deck on the extracted core at the same corner; the bits rows are open because the core's time constant is twice the specification's (design notes, model and raw bits).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -49,8 +49,15 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | kick_hold_pulses | exactly 1 | 1 | 1 | 1 | extracted core | met |
 | slicer_aperture (ns) | at most 1 | 0.34 | 0.51 | 0.31 | schematic | met |
 | core_double_scroll (core alone) | 1 | 1 | 1 | 1 | extracted core | met |
-| bits_ones, bits_lag1, model_agreement | | | | | model | not built |
-| health_bench, health_reset, health_routed, health_slack | | | | | logic | not built |
+| model_agreement (%) | at most 15 | 6.90 | | | model against extracted core | met |
+| model_ones_mid | 0.293 to 0.707 | 0.514 | 0.461 | 0.507 | model | met |
+| bits_ones (worst of the corner and four conditions) | 0.49 to 0.51 | 0.533 (code 6) | 0.078 (code 10) | 0.920 (code 8) | model | pending |
+| bits_lag1 (worst) | at most 0.02 | 0.207 | 0.346 | 0.175 | model | pending |
+| model_ones_mismatch (30 samples) | 0.293 to 0.707 | 0 to 0.972 | | | model | pending |
+| health_bench (failures) | 0 | 0 | | | logic | met |
+| health_reset (unknown outputs) | 0 | 0 | | | logic | met |
+| health_routed (violations) | 0 | 0 | | | flow, sky130hd | met |
+| health_slack (ns) | at least 0 | 0.24 (hold, fast) | | | flow, sky130hd | met |
 
 The parameters bench, run on the extracted core, realises alpha = 9.00 and beta_eff = 14.39 to 14.43 at every corner, a = -1.12 and b = -0.730 to -0.742. Its node time constants lie within 5.0% (tt), 2.1% (ss) and 8.9% (ff) of each other against 3%, because x carries more wiring and the diode's lag. The diode's breakpoints differ by up to 1.07% on the x node, its outer slopes by 2.4 to 4.5%, and its knee lags the dc curve by 4.8 to 6.6 ns (triangle error 9 to 15 mV against 2 mV on the diode's own bench), so these review rows are pending. The x-loop offset as an input shift of f(x), over 30 mismatch samples at tt on the extracted core, spans -11.0 to +10.1 mV (mean +- 3 sigma) against the plan's 2 mV, because the unit's small mirror and cascode fingers dominate it. In 200 us runs x spends 0.434 (tt), 0.421 (ss) and 0.646 (ff) of the time above VCM against 0.42 to 0.58 (doc/long_runs.md), and the block benches at the crossings of the ranges are recorded in doc/crossings.md, with the misses listed in signoff/pending.
 
@@ -72,19 +79,19 @@ The core layout (layout/core.tcl, doc/core_layout.png) is 200.0 x 286.5 um, 57,3
 | BIT | output | raw bit, the sign of x - VCM at the rising CLK edge, valid from 5 ns after it |
 | HOLD | output | high while the oscillator's states are held at VCM; bits are not valid then |
 
-After power-up the states are held at VCM until VCM has settled (14 us at tt). A window detector on x (about -0.4 and +0.3 V from VCM) re-arms the hold for 2.3 to 4.2 us when a disturbance throws x out of the attractor, so that the core cannot stay in the large periodic orbit. Every rise of HOLD after the first release marks such an event, and the health-test logic is meant to treat it as a fault.
+After power-up the states are held at VCM until VCM has settled (14 us at tt). A window detector on x (about -0.4 and +0.3 V from VCM) re-arms the hold for 2.3 to 4.2 us when a disturbance throws x out of the attractor, so that the core cannot stay in the large periodic orbit. Every rise of HOLD after the first release marks such an event, and the health-test logic treats it as a fault.
 
 ## Use
 
-The tools needed are `signoff` (the project's sign-off command, installed on the machine), ngspice, Magic, Netgen, KLayout, the sky130A PDK under PDK_ROOT, GNU make and python3. The plots also need python3-matplotlib (attractor) and the klayout Python module (layout).
+The tools needed are `signoff` (the project's sign-off command, installed on the machine), ngspice, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, GNU make and python3 with NumPy. The plots also need matplotlib and the klayout Python module (layout).
 
-Run every test (the measurement code's unit tests, the core layout, `signoff run` on every configuration in signoff/, then the open items):
+Run every test (the measurement code's unit tests, the core layout and its extraction, the model's build, `signoff run` on every configuration in signoff/, then the open items):
 
     make test
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until every item of signoff/pending is closed, the verdict is SIGNOFF OPEN at best.
 
-Other targets: `make layout` draws the core into build/layout/core.gds, `make extracted` extracts it and merges its parallel fingers into build/extracted/core_merged.spice, `make ip` runs the whole IP at tt and redraws the attractor plot, `make long` runs 200 us at each corner and rewrites doc/long_runs.md, `make crossings` runs the block benches at the crossings and rewrites doc/crossings.md, and `make layout-plot` redraws doc/core_layout.png.
+Other targets: `make layout` draws the core into build/layout/core.gds, `make model` builds the model and its testbench under Verilator into build/model/, `make extracted` extracts it and merges its parallel fingers into build/extracted/core_merged.spice, `make ip` runs the whole IP at tt and redraws the attractor plot, `make long` runs 200 us at each corner and rewrites doc/long_runs.md, `make crossings` runs the block benches at the crossings and rewrites doc/crossings.md, and `make layout-plot` redraws doc/core_layout.png.
 
 ## Files
 
@@ -92,8 +99,13 @@ Other targets: `make layout` draws the core into build/layout/core.gds, `make ex
 |---|---|
 | spice/ | one subcircuit a file: gm_cell, gm_bias, chua_diode, core (drawn), bias_tree, vcm_buffer, hold_control, slicer and the top level aegrng |
 | benches/ | ngspice decks, one for every row, and the benches' IREF and clock sources |
-| scripts/ | waveform measurements, the parameters bench, the buffer's loop-break bench, the finger merge of the extracted core, run records and plots, with their tests |
+| scripts/ | waveform measurements, the parameters bench, the buffer's loop-break bench, the agreement and raw-bit benches on the model, the health-test bench, reset test and flow figures, the finger merge of the extracted core, run records, plots and the datasheet, with their tests |
+| model/ | real-number model of the core and slicer (aegrng_model.sv) and the testbench that the benches run |
+| rtl/ | health-test logic (health_test.sv) |
+| flow/ | OpenROAD flow script and its configuration for the health-test logic on sky130hd |
 | layout/ | Magic Tcl script of the core, and the small configuration that `signoff extract` reads for it |
 | signoff/ | configurations (aegrng of kind models, core of kind analog, and the crossings), the locked limits and the pending list |
 | doc/ | design review table, design notes, run records and plots |
 | tests/faults/ | planted faults, applied by signoff to a copy |
+| tests/cases/ | model parameter files of the health bench (oscillator off, diode off) |
+| tests/health/ | testbenches of the health-test logic (Verilator bench around the model, Icarus reset test) |
