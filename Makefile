@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IP_RUN := build/signoff/aegrng.sim.ip/spec/ip/tt
 
-.PHONY: test unit layout extracted model signoff pending ip long crossings layout-plot clean
+.PHONY: test unit layout extracted model signoff pending ip long crossings layout-plot datasheet clean
 
 test: unit layout signoff pending
 
@@ -63,6 +63,10 @@ crossings: layout extracted
 	-$(SIGNOFF) sim signoff/crossings/aegrng.toml gm gmb diode xnet bias hold buffer slicer params ip --corner ss_reslow,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/crossings
 	-$(SIGNOFF) sim signoff/crossings/aegrng.toml bias --corner ss,ff --at fixed_iref=1 -j 2 --out build/crossings_fixed
 	$(PYTHON) scripts/record_runs.py crossings doc/crossings.md build/crossings build/crossings_fixed
+
+# the datasheet, its tables and plots from the last sign-off run, which it describes as it is
+datasheet:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/datasheet.py build/signoff/aegrng --core-run build/signoff/core --out doc
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png

@@ -130,4 +130,4 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 **The raw bits are correlated at 1 Mb/s (bits_ones, bits_lag1 open).** The drawn core's time constant is 96 to 101 ns at tt, twice the specification's 50 ns (see Drawn core), so the slicer samples x every 10 tau instead of 20. On the extracted core's parameters at tt the lag-1 autocorrelation over the 16 beta codes runs from -0.48 to +0.39, and lag 2 exceeds 0.05 at every code, so no code passes the search (bits bench of 2026-12-24, tt). The code with the smallest shortfall (6) gives 0.533 ones and 0.005 of lag-1 at the corner, but a lag-1 of 0.21 at 85 C and 1.62 V, because tau moves with temperature and the sampling then lands on another part of the autocorrelation. The fix is the time constant itself, with the cells' wiring cut so that the nodes can carry 2 pF.
 
-**The oscillator's offsets are far too large for the raw bits (model_ones_mismatch open).** On the thirty mismatch samples of the parameters bench at tt the model's ones fraction runs from 0 to 0.97, and 13 of the 30 samples run out to the window detector again and again. The runaway follows the offset of gm_b: in sample 20 the z' loop's input offset is -6.6 mV, which forces the mean of y to +6.6 mV, a third of y's swing, and the model with that one offset set to zero keeps its double scroll. The unit transconductor's mirror and cascode fingers set its random offset (see x_loop_offset), so the cure is larger mirror devices in the unit, at the cost of capacitance on every node.
+**The oscillator's offsets are far too large for the raw bits (model_ones_mismatch open).** On the thirty mismatch samples of the parameters bench at tt the model's ones fraction runs from 0 to 0.97, and 14 of the 30 samples run out to the window detector again and again. The runaway follows the offset of gm_b: in sample 20 the z' loop's input offset is -6.6 mV, which forces the mean of y to +6.6 mV, a third of y's swing, and the model with that one offset set to zero keeps its double scroll. The unit transconductor's mirror and cascode fingers set its random offset (see x_loop_offset), so the cure is larger mirror devices in the unit, at the cost of capacitance on every node.
