@@ -372,3 +372,5 @@ Every item below is open in the project's pending list, and the IP is not releas
 | params_outer | The two outer conductances of x on the extracted core differ by 2.4 to 4.5%. |
 | params_loop_delay | The residual delay of the y-z' loop is about 5 ns. Three units of loss on y are used instead of the seven that would cancel that loop, because the x-y loop's lag adds damping, and with seven units the core stays in one scroll. |
 | crossings | At the crossings of the ranges (ss with low resistors, ss hot, ff cold) the transconductor's headroom and gm_b at code 0 miss their rows, and in 200 us runs x spends 0.65 of the time above VCM at ff. None of these is mended. |
+| model_hold_bits | The model's bits during HOLD are counted in the mismatch run's ones fraction, and the model's hold timing is not taken from the transistors. |
+| health_inputs_sync | The health-test logic has no synchroniser on hold and raw_bit, so the SoC must provide one. |
