@@ -72,6 +72,21 @@ def run(folder, name, text, minutes=20):
     return log_text
 
 
+def run_logged(command, seconds, log_path, error=DeckError, cwd=ROOT):
+    """Runs a tool with its output kept in log_path; a time-out or failure raises error."""
+    tool = os.path.basename(command[0])
+    try:
+        done = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=seconds)
+    except subprocess.TimeoutExpired:
+        raise error(f"{tool} timed out after {seconds} s") from None
+    with open(log_path, "w") as handle:
+        handle.write(done.stdout)
+    if done.returncode != 0:
+        raise error(f"{tool} exited with {done.returncode}, see {log_path}")
+    return done.stdout
+
+
 def header_at(header, folder, name, temp=None, vdd=None):
     """A copy of the run's header with its temperature and supply replaced."""
     with open(header) as handle:

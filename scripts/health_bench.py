@@ -2,8 +2,9 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
+
+import bench_decks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ("rtl/health_test.sv", "model/aegrng_model.sv", "tests/health/health_tb.sv")
@@ -43,16 +44,7 @@ def failed_checks(log, expected):
 
 
 def run(command, seconds, log_path):
-    try:
-        done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{os.path.basename(command[0])} timed out after {seconds} s")
-    with open(log_path, "w") as handle:
-        handle.write(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"{os.path.basename(command[0])} exited with {done.returncode}, see {log_path}")
-    return done.stdout
+    return bench_decks.run_logged(command, seconds, log_path, BenchError)
 
 
 def build(work):

@@ -2,8 +2,9 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
+
+import bench_decks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ("rtl/health_test.sv", "tests/health/reset_tb.sv")
@@ -25,16 +26,7 @@ def unknown_outputs(log):
 
 
 def run(command, log_path):
-    try:
-        done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=SECONDS)
-    except subprocess.TimeoutExpired:
-        raise ResetError(f"{command[0]} timed out after {SECONDS} s")
-    with open(log_path, "w") as handle:
-        handle.write(done.stdout)
-    if done.returncode != 0:
-        raise ResetError(f"{command[0]} exited with {done.returncode}, see {log_path}")
-    return done.stdout
+    return bench_decks.run_logged(command, SECONDS, log_path, ResetError)
 
 
 def main():

@@ -56,7 +56,7 @@ class Main(unittest.TestCase):
         with tempfile.TemporaryDirectory() as work, \
                 mock.patch.dict(os.environ, {"SIGNOFF_DIR": work}), \
                 mock.patch.object(bench.shutil, "which", which), \
-                mock.patch.object(bench.subprocess, "run", run), \
+                mock.patch.object(subprocess, "run", run), \
                 mock.patch.object(bench.os, "access", lambda path, mode: True), \
                 contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
             code = bench.main()

@@ -39,7 +39,7 @@ class Main(unittest.TestCase):
         with tempfile.TemporaryDirectory() as work, \
                 mock.patch.dict(os.environ, {"SIGNOFF_DIR": work}), \
                 mock.patch.object(reset.shutil, "which", which), \
-                mock.patch.object(reset.subprocess, "run", run or mock.Mock()), \
+                mock.patch.object(subprocess, "run", run or mock.Mock()), \
                 contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
             code = reset.main()
         return code, output.getvalue()
