@@ -130,4 +130,12 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 **The raw bits are correlated at 1 Mb/s (bits_ones, bits_lag1 open).** The drawn core's time constant is 96 to 101 ns at tt, twice the specification's 50 ns (see Drawn core), so the slicer samples x every 10 tau instead of 20. On the extracted core's parameters at tt the lag-1 autocorrelation over the 16 beta codes runs from -0.48 to +0.39, and lag 2 exceeds 0.05 at every code, so no code passes the search (bits bench of 2026-12-24, tt). The code with the smallest shortfall (6) gives 0.533 ones and 0.005 of lag-1 at the corner, but a lag-1 of 0.21 at 85 C and 1.62 V, because tau moves with temperature and the sampling then lands on another part of the autocorrelation. The fix is the time constant itself, with the cells' wiring cut so that the nodes can carry 2 pF.
 
+**Three attempts on the raw-bit rows with the second cut (bits_ones, bits_lag1 open).** All three use the five parameter sets of one bits bench run at tt on the extracted core (`signoff sim signoff/aegrng.toml bits --corner tt`, 2026-12-24 17:00 UTC), the corner and its four supply and temperature conditions, with 1e5 model bits a code and condition judged as the search judges them.
+
+1. The search as planned, one code chosen at the corner and held. Code 6 is chosen with no code qualifying, and the worst condition gives 0.533 ones and a lag-1 of 0.207 (85 C, 1.62 V).
+2. The code chosen against all five conditions at once, which a production test could not do but which shows whether any held code exists on this core. No code passes more than two of the five. Code 2 comes closest, with 0.522 ones at worst but a lag-1 of 0.303 and lag 2 to 1,000 up to 0.194.
+3. The same at a 2 us clock, so that the bits are 20 tau apart as the specification's time constant would place them. Again no code passes more than two of the five, and code 3, the best on lags (0.025 on lags 2 to 1,000), reaches 0.926 ones at one condition.
+
+tau moves from 85 to 111 ns over the four conditions at tt, so a code held over them lands in a different part of the double-scroll band at each. At 85 C ten of the sixteen codes keep x above VCM for 92 to 100% of the bits at both supplies, at -20 C the two lowest codes run out to the window detector, and at 85 C, 1.62 V code 6 runs a periodic orbit (lag 2 to 1,000 up to 0.99). Doubling the spacing does not mend that. The rows therefore wait for a time constant that holds still over temperature and supply and for the third cut's smaller x-loop offset.
+
 **The oscillator's offsets are far too large for the raw bits (model_ones_mismatch open).** On the thirty mismatch samples of the parameters bench at tt the model's ones fraction runs from 0 to 0.97, and 14 of the 30 samples run out to the window detector again and again. The runaway follows the offset of gm_b: in sample 20 the z' loop's input offset is -6.6 mV, which forces the mean of y to +6.6 mV, a third of y's swing, and the model with that one offset set to zero keeps its double scroll. The unit transconductor's mirror and cascode fingers set its random offset (see x_loop_offset), so the cure is larger mirror devices in the unit, at the cost of capacitance on every node.
