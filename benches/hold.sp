@@ -2,6 +2,7 @@ aegrng hold control, window thresholds, load on x, power-up and re-arm holds
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias_tree.sp
 .include ../spice/hold_control.sp
+.include ../spice/vcm_buffer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include iref_source.inc
 
@@ -14,14 +15,12 @@ xref iref vss iref_source
 
 xbias iref ibias ibuf ihold irearm idet vref vdd vss bias_tree
 xload_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xload_buf ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbuffer vref vcm ibuf vdd vss vcm_buffer
 
-* vcm as the buffer sets it, iref times the string
-evcm vcm 0 vref 0 1
-
-* x about vcm: a sweep, an ac test, and a 0.45 V pulse of 100 ns at 25 us
-vx xdrive 0 dc {xdc} ac 1 pwl(0 {xdc} 25u {xdc} 25.01u {xdc + 0.45} 25.1u {xdc + 0.45} 25.11u {xdc})
-ex x vcm xdrive 0 1
+* x from 0.9 V through 1 kohm: a sweep, an ac test, and a 0.45 V pulse of 100 ns at 25 us
+vx xdrive 0 dc {0.9 + xdc} ac 1
++ pwl(0 {0.9 + xdc} 25u {0.9 + xdc} 25.01u {1.35 + xdc} 25.1u {1.35 + xdc} 25.11u {0.9 + xdc})
+rx xdrive x 1k
 xdut x vcm ihold irearm idet hold hold_n vdd vss hold_control
 
 * switch gates of the core and the pin
@@ -32,12 +31,13 @@ cload_hold_n hold_n vss 60f
 set num_threads=1
 
 * window from a sweep of x about vcm
-save v(xdut.trip) v(xdrive) i(ex) v(vdd)
-dc vx -0.7 0.7 2m
+save v(xdut.trip) v(x) v(vcm) i(vx) v(vdd)
+dc vx 0.2 1.6 2m
 let trip = v(xdut.trip)
+let relative = v(x) - v(vcm)
 let half = 0.5 * v(vdd)[0]
-meas dc x_low find v(xdrive) when trip = half fall = 1
-meas dc x_high find v(xdrive) when trip = half rise = 1
+meas dc x_low find relative when trip = half fall = 1
+meas dc x_high find relative when trip = half rise = 1
 let low_mv = -1000 * x_low
 let high_mv = 1000 * x_high
 echo "window_low_mv = $&low_mv"
@@ -45,10 +45,10 @@ echo "window_high_mv = $&high_mv"
 
 * current and capacitance that the detector puts on x
 op
-let leak_pa = -1e12 * i(ex)
+let leak_pa = -1e12 * i(vx)
 echo "x_current_pa = $&leak_pa"
 ac lin 1 1meg 1meg
-let x_cap_ff = -1e15 * imag(i(ex)) / (2 * pi * 1e6)
+let x_cap_ff = -1e15 * imag(i(vx)) / (2 * pi * 1e6)
 echo "x_cap_ff = $&x_cap_ff"
 
 * release at power-up from empty timers, then one re-arm

@@ -1,4 +1,4 @@
-slicer input-referred offset, swap held in each state
+slicer input-referred offset, each swap state judged alone
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/slicer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -14,22 +14,20 @@ vinn inn_source 0 0.9
 rinn inn_source inn 3k
 cinn inn 0 0.5p
 
-* one rising edge a run
-vclk clk_source 0 pulse(0 {vdd} 5n 1n 1n 100n 200n)
+* two rising edges a run, the swap toggled by the falling edge between them
+vclk clk_source 0 pulse(0 {vdd} 3n 1n 1n 6n 12n)
 rclk clk_source clk 1k
 
 xdut inp inn clk bit vdd 0 slicer
 xload bit 0 0 vdd vdd bit_load sky130_fd_sc_hd__inv_1
 
-* swap state
-* this source overrides the divider flop, so that each input order is seen alone and the
-* offset does not average out between alternate cycles
-ehold xdut.swap 0 vdd 0 0
-
 .control
 set num_threads=1
 save bit xdut.phase vdd
 
+* Each run reads the bit after both edges, and the swap state that each edge used from the
+* phase flop, so each input order is judged alone and the offset does not average out between
+* alternate cycles.
 let span = 0.3
 let steps = 13
 let failed = 0
@@ -37,7 +35,6 @@ let threshold = vector(2)
 
 let state = 0
 while state < 2
-  alter ehold gain = $&state
 
   * both ends of the range
   let low = -span
@@ -46,11 +43,19 @@ while state < 2
   while side < 2
     let level = 0.9 - span + 2 * span * side
     alter vinp dc = $&level
-    tran 0.02n 15n
-    let bit_level = v(bit)[length(v(bit)) - 1] / v(vdd)[0]
-    let phase_level = v(xdut.phase)[length(v(bit)) - 1] / v(vdd)[0]
+    tran 0.02n 26.5n
+    meas tran bit_first find v(bit) at=14n
+    meas tran bit_second find v(bit) at=26n
+    meas tran phase_first find v(xdut.phase) at=14n
+    meas tran phase_second find v(xdut.phase) at=26n
+    let supply = v(vdd)[0]
+    let bit_level = bit_second / supply
+    if abs(phase_first / supply - state) < 0.2
+      let bit_level = bit_first / supply
+    end
+    let toggled = abs(phase_first - phase_second) / supply
     set bit_read = $&bit_level
-    set phase_read = $&phase_level
+    set toggled_read = $&toggled
     set run = $curplot
     setplot const
     destroy $run
@@ -58,8 +63,8 @@ while state < 2
       echo "error: state $&state gives bit $bit_read at side $&side"
       let failed = 1
     end
-    if abs($phase_read - state) > 0.2
-      echo "error: swap state $&state not held"
+    if $toggled_read < 0.8
+      echo "error: swap did not toggle between the edges"
       let failed = 1
     end
     let side = side + 1
@@ -71,8 +76,15 @@ while state < 2
     let middle = (low + high) / 2
     let level = 0.9 + middle
     alter vinp dc = $&level
-    tran 0.02n 15n
-    let bit_level = v(bit)[length(v(bit)) - 1] / v(vdd)[0]
+    tran 0.02n 26.5n
+    meas tran bit_first find v(bit) at=14n
+    meas tran bit_second find v(bit) at=26n
+    meas tran phase_first find v(xdut.phase) at=14n
+    let supply = v(vdd)[0]
+    let bit_level = bit_second / supply
+    if abs(phase_first / supply - state) < 0.2
+      let bit_level = bit_first / supply
+    end
     set bit_read = $&bit_level
     set run = $curplot
     setplot const

@@ -1,4 +1,4 @@
-aegrng oscillator at the mid beta code, no clock, 30 us from x = VCM + 1 mV
+aegrng oscillator at the mid beta code, 30 us from x = VCM + 1 mV, HOLD watched
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.sp
 .include ../spice/gm_bias.sp
@@ -11,6 +11,7 @@ aegrng oscillator at the mid beta code, no clock, 30 us from x = VCM + 1 mV
 .include ../spice/core.sp
 .include ../spice/aegrng.sp
 .include iref_source.inc
+.include clock_source.inc
 
 .param vdd=1.8
 .param x0=0.9 y0=0.9 z0=0.9
@@ -25,17 +26,22 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 
-* the slicer idles with its clock low and loads x with its input alone
-vclock clk 0 0
+* the slicer runs, so its swap and kick act on x as in use
+xclock clock_source vss clock_source
+rclock clock_source clk 1k
 
 xdut vdd vss iref clk b0 b1 b2 b3 bit hold aegrng
+
+* bit and hold loaded as by the health-test logic inputs
+xload bit vss vss vdd vdd bit_loaded sky130_fd_sc_hd__inv_1
+xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.x)={x0} v(xdut.y)={y0} v(xdut.z)={z0}
 
 .control
 set num_threads=1
 option reltol=1e-4
-save v(xdut.x) v(xdut.vcm)
+save v(xdut.x) v(xdut.vcm) v(hold) v(vdd)
 
 * the free operating point does not converge around the unstable equilibrium, so VCM is
 * read from the first point of a short transient with the states held by .ic
@@ -52,6 +58,8 @@ set wr_singlescale
 set wr_vecnames
 let x = v(xdut.x)
 let vcm = v(xdut.vcm)
-wrdata yield.dat x vcm
+let hold = v(hold)
+let supply = v(vdd)
+wrdata yield.dat x vcm hold supply
 .endc
 .end

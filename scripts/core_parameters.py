@@ -261,6 +261,7 @@ def small_signal_figures(low, high, omega_high):
         "tau_x_ns": tau["x"] * 1e9,
         "tau_y_ns": tau["y"] * 1e9,
         "tau_z_ns": tau["z"] * 1e9,
+        "tau_ns": tau_mean * 1e9,
         "tau_spread_pct": 100.0 * (max(tau.values()) - min(tau.values())) / tau_mean,
         "loss_y_g0": loss_y,
         "loss_z_g0": loss_z,
@@ -419,6 +420,19 @@ def model_parameters(figures, low, offsets, codes, code):
     return parameters
 
 
+def x_loop_offset(offsets, low):
+    """Input shift of f(x), in volts, from the x node's current error alone and from the loop.
+
+    Inside the breakpoints a current error I into x shifts f(x) by I / (72/7 g0). The z'
+    integrator holds the mean of y where gm_b's current cancels its own zero-input current,
+    and gm_a carries that mean of y into x as one more current error.
+    """
+    gain_a = low[("x", "y")].real
+    inner_gain = gain_a * (-A_SLOPE)
+    mean_y = offsets["z"] / -low[("z", "y")].real
+    return offsets["x"] / inner_gain, (offsets["x"] + gain_a * mean_y) / inner_gain
+
+
 def figures_from(folder, code=8):
     """Figures of one run, and the model's parameters from the same files."""
     low, high = read_admittances(os.path.join(folder, "admittance.txt"))
@@ -442,10 +456,10 @@ def figures_from(folder, code=8):
         figures["diode_delay_pos_ns"] = delays["pos"] * 1e9
         figures["diode_delay_neg_ns"] = delays["neg"] * 1e9
 
-    # inside the breakpoints a current error I into x shifts f(x) by I / (72/7 g0)
-    inner_gain = gain_xy * (-A_SLOPE)
     offsets = read_offsets(os.path.join(folder, "offset.txt"))
-    figures["x_offset_mv"] = 1e3 * offsets["x"] / inner_gain
+    node_only, loop = x_loop_offset(offsets, low)
+    figures["x_node_offset_mv"] = 1e3 * node_only
+    figures["x_offset_mv"] = 1e3 * loop
     codes_path = os.path.join(folder, "codes.txt")
     codes = read_codes(codes_path) if os.path.isfile(codes_path) else {}
     return figures, model_parameters(figures, low, offsets, codes, code)

@@ -9,14 +9,18 @@ never re-arms, the ones fraction lies within 0.49 to 0.51 and no autocorrelation
 to 1000 exceeds 0.05 in magnitude; of those the smallest lag-1 magnitude wins. The chosen
 code is then held while the blocks run again at -20 and 85 C and at 1.62 and 1.98 V on the
 corner's process, and 1e6 bits at each of these and at the corner itself give the worst ones
-fraction and lag-1. A condition that is the corner's own runs once. The 2 Mb/s figures come
-from the corner's own parameters.
+fraction, lag-1 and autocorrelation over lags 2 to 1000, so that a periodic orbit at a held
+code cannot pass. tau_drift_pct is the largest change of tau over the four conditions from the
+corner's own. A condition that is the corner's own runs once. The 2 Mb/s figures come from the
+corner's own parameters.
 """
 
 import os
 import re
 import subprocess
 import sys
+
+import numpy
 
 import bench_decks
 import bit_statistics
@@ -101,17 +105,40 @@ def same_condition(temp, supply):
     return abs(corner_temp - temp) < 0.01 and abs(corner_vdd - supply) < 1e-4
 
 
+def final_figures(bits):
+    """Ones fraction, lag-1 and the largest autocorrelation magnitude over lags 2 to 1000.
+
+    A record stuck at one level has no autocorrelation and counts as fully correlated.
+    """
+    ones = bit_statistics.ones_fraction(bits)
+    if ones in (0.0, 1.0):
+        return ones, 1.0, 1.0
+    values = bit_statistics.autocorrelation(bits, LAG_LAST)
+    return ones, float(values[1]), float(numpy.max(numpy.abs(values[LAG_FIRST:LAG_LAST + 1])))
+
+
+def tau_drift(taus, corner="corner"):
+    """Largest change of tau over the conditions from the corner's own, in percent."""
+    if corner not in taus or len(taus) < 2:
+        raise BitsError("tau drift needs the corner's tau and at least one other condition")
+    reference = taus[corner]
+    if not reference > 0.0:
+        raise BitsError(f"the corner's tau is {reference:.3g} ns")
+    return max(100.0 * abs(value / reference - 1.0) for name, value in taus.items() if name != corner)
+
+
 def blocks(folder, header, netlist, vdd, name, code, codes=()):
-    """Model parameters from the parameters deck and the slicer bench at one condition."""
-    _, parameters = core_parameters.simulate(folder, header, netlist, vdd, code, codes, name=name)
+    """tau in ns and the model parameters from the parameters deck and the slicer bench at one
+    condition."""
+    figures, parameters = core_parameters.simulate(folder, header, netlist, vdd, code, codes, name=name)
     slicer = bench_decks.run(folder, f"{name}_slicer", bench_decks.from_plain("slicer.sp", header, netlist))
     parameters.update(slicer_figures(slicer))
-    return parameters
+    return figures["tau_ns"], parameters
 
 
 def run_bench():
     folder, header, netlist, vdd = core_parameters.signoff_environment()
-    corner = blocks(folder, header, netlist, vdd, "corner", 8, tuple(range(16)))
+    corner_tau, corner = blocks(folder, header, netlist, vdd, "corner", 8, tuple(range(16)))
 
     results = {}
     for code in range(16):
@@ -123,26 +150,34 @@ def run_bench():
     code, found = choose(results)
 
     runs = {"corner": corner}
+    taus = {"corner": corner_tau}
     for temp, supply in CONDITIONS:
         # the corner's own temperature and supply are already in the corner's run
         if same_condition(temp, supply):
             continue
         name = f"{'m' if temp < 0 else ''}{abs(temp):.0f}c_{supply:.2f}".replace(".", "v")
         condition_header = bench_decks.header_at(header, folder, f"header_{name}", temp, supply)
-        runs[name] = blocks(folder, condition_header, netlist, f"{supply:g}", name, code)
+        taus[name], runs[name] = blocks(folder, condition_header, netlist, f"{supply:g}", name, code)
 
     figures = {"code": code, "search_met": int(found)}
     finals = {}
+    lags = {}
     for name, parameters in runs.items():
         bits, rearms, _ = model_runner.run(folder, f"final_{name}", parameters, FINAL_BITS, code=code)
-        finals[name] = (bit_statistics.ones_fraction(bits), bit_statistics.lag1(bits))
+        ones, lag_one, lags[name] = final_figures(bits)
+        finals[name] = (ones, lag_one)
         figures[f"ones_{name}"], figures[f"lag1_{name}"] = finals[name]
+        figures[f"lags_{name}"] = lags[name]
         figures[f"rearms_{name}"] = len(rearms)
+        figures[f"tau_ns_{name}"] = taus[name]
     figures["ones_fraction"], figures["lag1"] = worst(finals)
+    figures["lag_worst"] = max(lags.values())
+    figures["tau_drift_pct"] = tau_drift(taus)
 
     bits, rearms, _ = model_runner.run(folder, "final_2mbps", corner, FINAL_BITS, code=code, clock_ns=500.0)
-    figures["ones_fraction_2mbps"] = bit_statistics.ones_fraction(bits)
-    figures["lag1_2mbps"] = abs(bit_statistics.lag1(bits))
+    ones, lag_one, _ = final_figures(bits)
+    figures["ones_fraction_2mbps"] = ones
+    figures["lag1_2mbps"] = abs(lag_one)
     figures["rearms_2mbps"] = len(rearms)
     return figures
 

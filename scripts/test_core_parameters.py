@@ -241,6 +241,17 @@ class ModelParameters(unittest.TestCase):
         with self.assertRaises(parameters.ParameterError):
             parameters.read_codes(handle.name)
 
+    def test_loop_offset_counts_the_mean_of_y(self):
+        # gm_a 360 uS, gm_b 144 uS: 1.44 nA into z' holds y at +10 uV, which gm_a turns
+        # into 3.6 nA more into x; the inner gain is 72/7 g0 = 411.4 uS
+        low = {("x", "y"): complex(360e-6), ("z", "y"): complex(-144e-6)}
+        offsets = {"x": 41.14e-9, "y": 0.0, "z": 1.44e-9}
+        node_only, loop = parameters.x_loop_offset(offsets, low)
+        self.assertAlmostEqual(node_only * 1e6, 100.0, delta=0.1)
+        self.assertAlmostEqual(loop * 1e6, 108.75, delta=0.1)
+        offsets["z"] = -1.44e-9
+        self.assertAlmostEqual(parameters.x_loop_offset(offsets, low)[1] * 1e6, 91.25, delta=0.1)
+
     def test_offsets_need_all_three_nodes(self):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
         handle.write("ix_zero = 1e-9\niy_zero = 2e-9\n")

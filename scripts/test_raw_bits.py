@@ -75,6 +75,40 @@ class Condition(unittest.TestCase):
                 raw_bits.same_condition(-20.0, 1.62)
 
 
+class Finals(unittest.TestCase):
+
+    def test_periodic_stream_shows_in_the_far_lags(self):
+        # period 5, as the limit cycle 00011: lag 5 is 1 while lag 1 is small
+        bits = numpy.tile(numpy.array([0, 0, 0, 1, 1]), 20000)
+        ones, lag_one, far = raw_bits.final_figures(bits)
+        self.assertAlmostEqual(ones, 0.4)
+        self.assertLess(abs(lag_one), 0.2)
+        self.assertGreater(far, 0.99)
+
+    def test_fair_stream_is_quiet(self):
+        bits = (numpy.random.default_rng(7).random(100000) < 0.5).astype(int)
+        _, lag_one, far = raw_bits.final_figures(bits)
+        self.assertLess(abs(lag_one), 0.01)
+        self.assertLess(far, 0.02)
+
+    def test_stuck_stream_counts_as_correlated(self):
+        self.assertEqual(raw_bits.final_figures(numpy.ones(5000, dtype=int)), (1.0, 1.0, 1.0))
+
+
+class TauDrift(unittest.TestCase):
+
+    def test_largest_change_either_way(self):
+        self.assertAlmostEqual(raw_bits.tau_drift({"corner": 100.0, "a": 111.0, "b": 85.0}), 15.0)
+        self.assertAlmostEqual(raw_bits.tau_drift({"corner": 100.0, "a": 85.0, "b": 111.0}), 15.0)
+        self.assertAlmostEqual(raw_bits.tau_drift({"corner": 50.0, "a": 51.0}), 2.0)
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(raw_bits.BitsError):
+            raw_bits.tau_drift({"a": 100.0, "b": 90.0})
+        with self.assertRaises(raw_bits.BitsError):
+            raw_bits.tau_drift({"corner": 100.0})
+
+
 class Worst(unittest.TestCase):
 
     def test_farthest_ones_and_largest_lag1_both_orders(self):

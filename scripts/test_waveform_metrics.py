@@ -80,6 +80,18 @@ def powerup_columns(time, state, release):
     }
 
 
+def yield_columns(time, state, pulses=()):
+    """Columns of yield.dat at a steady supply, HOLD high inside each (start, stop) of pulses."""
+    held = [any(start <= moment < stop for start, stop in pulses) for moment in time]
+    return {
+        "time": time,
+        "x": [VCM + (0.0 if hold else value) for hold, value in zip(held, state)],
+        "vcm": [VCM] * len(time),
+        "hold": [VDD if hold else 0.0 for hold in held],
+        "supply": [VDD] * len(time),
+    }
+
+
 def kick_columns(time, state, pulses, offsets=(0.0, 0.0, 0.0)):
     """Columns of kick.dat with HOLD high inside each (start, stop) of pulses.
 
@@ -330,11 +342,7 @@ class Files(unittest.TestCase):
         self.assertNotIn("=", result.stdout)
 
     def test_yield_figures_of_a_regular_oscillation(self):
-        write_wrdata(self.path("yield.dat"), {
-            "time": self.time,
-            "x": [VCM + value for value in self.state],
-            "vcm": [VCM] * len(self.time),
-        })
+        write_wrdata(self.path("yield.dat"), yield_columns(self.time, self.state))
         figures = metrics.yield_figures(self.path("yield.dat"))
         self.assertEqual(figures["double_scroll"], 0)
         self.assertGreaterEqual(figures["crossings"], 6)
@@ -349,10 +357,38 @@ class Files(unittest.TestCase):
                 edge += 0.5e-6 if index % 2 == 0 else 1.5e-6
                 sign, index = -sign, index + 1
             state.append(sign * 0.08)
-        write_wrdata(self.path("yield.dat"), {"time": time, "x": [VCM + v for v in state], "vcm": [VCM] * len(time)})
+        write_wrdata(self.path("yield.dat"), yield_columns(time, state))
         figures = metrics.yield_figures(self.path("yield.dat"))
         self.assertEqual(figures["double_scroll"], 1)
+        self.assertEqual(figures["rearms"], 0)
         self.assertAlmostEqual(figures["interval_cv"], 0.5, delta=0.02)
+
+    def test_yield_sample_that_rearms_fails(self):
+        # the same oscillation passes on crossings alone, but HOLD rises again at 20 us
+        time = samples(stop=30.05e-6, step=5e-9)
+        state = irregular(time)
+        write_wrdata(self.path("yield.dat"), yield_columns(time, state, pulses=[(0.0, 1e-6), (20e-6, 22e-6)]))
+        figures = metrics.yield_figures(self.path("yield.dat"))
+        self.assertGreaterEqual(figures["crossings"], 6)
+        self.assertEqual(figures["rearms"], 1)
+        self.assertEqual(figures["double_scroll"], 0)
+        self.assertAlmostEqual(figures["release_us"], 1.0, delta=0.01)
+
+    def test_yield_release_late_is_not_a_rearm(self):
+        time = samples(stop=30.05e-6, step=5e-9)
+        write_wrdata(self.path("yield.dat"), yield_columns(time, irregular(time), pulses=[(0.0, 3e-6)]))
+        figures = metrics.yield_figures(self.path("yield.dat"))
+        self.assertEqual(figures["rearms"], 0)
+        self.assertEqual(figures["double_scroll"], 1)
+        self.assertAlmostEqual(figures["release_us"], 3.0, delta=0.01)
+
+    def test_yield_without_hold_fails(self):
+        time = samples(stop=30.05e-6, step=5e-9)
+        columns = yield_columns(time, irregular(time))
+        del columns["hold"]
+        write_wrdata(self.path("yield.dat"), columns)
+        with self.assertRaises(metrics.WaveformError):
+            metrics.yield_figures(self.path("yield.dat"))
 
     def test_large_periodic_orbit_after_powerup_fails(self):
         time = samples(stop=45e-6, step=5e-9)

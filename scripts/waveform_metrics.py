@@ -3,16 +3,17 @@
 
     python3 scripts/waveform_metrics.py ip DIR      whole IP: crossings, interval_cv, startup_us,
                                                     bit_errors, power_mw, x_positive_fraction
-    python3 scripts/waveform_metrics.py yield DIR   oscillator: double_scroll, crossings, interval_cv
-    python3 scripts/waveform_metrics.py core DIR    the same for the core alone
+    python3 scripts/waveform_metrics.py yield DIR   oscillator: double_scroll, crossings, interval_cv,
+                                                    rearms of HOLD after its first release
+    python3 scripts/waveform_metrics.py core DIR    the core alone, without HOLD
     python3 scripts/waveform_metrics.py powerup DIR the same from 15 to 45 us after a supply ramp,
                                                     x_peak_mv and release_us
     python3 scripts/waveform_metrics.py kick DIR    x kicked at 20 us: recovered, hold_pulses and more
 
 DIR defaults to $SIGNOFF_DIR. The decks write DIR/ip.dat, DIR/yield.dat, DIR/core.dat, DIR/powerup.dat or
 DIR/kick.dat with `set wr_singlescale` and `set wr_vecnames`; ip.dat also holds isupply (current
-out of the supply) and iref (the reference current), both positive, and powerup.dat and kick.dat
-hold the HOLD pin and the supply.
+out of the supply) and iref (the reference current), both positive, and yield.dat, powerup.dat
+and kick.dat hold the HOLD pin and the supply.
 """
 
 import math
@@ -279,15 +280,29 @@ def scroll_figures(time, state, start, stop):
     }
 
 
-def yield_figures(path, start=5e-6, stop=30e-6):
+def core_figures(path, start=5e-6, stop=30e-6):
     time, state = oscillator_state(path)
     figures = scroll_figures(time, state, start, stop)
     figures["x_positive_fraction"] = positive_fraction(time, state, start)
     return figures
 
 
-def core_figures(path):
-    return yield_figures(path)
+def yield_figures(path, start=5e-6, stop=30e-6):
+    """The core's figures, failed when HOLD rises again after its first release.
+
+    Every re-arm restarts the core and sets the health test's sticky fault, so a sample that
+    needs one does not meet the criterion, however many crossings its restarts add.
+    """
+    columns = read_wrdata(path, ["x", "vcm", "hold", "supply"])
+    time = columns[next(iter(columns))]
+    state = [x - vcm for x, vcm in zip(columns["x"], columns["vcm"])]
+    figures = scroll_figures(time, state, start, stop)
+    figures["x_positive_fraction"] = positive_fraction(time, state, start)
+    figures["release_us"] = 1e6 * time[first_release(columns)]
+    figures["rearms"] = hold_pulses(columns)
+    if figures["rearms"]:
+        figures["double_scroll"] = 0
+    return figures
 
 
 def hold_levels(columns):
