@@ -3,8 +3,9 @@ Design review
 
 The cases below are those of the plan's design review: the faults found in the plan with their
 fixes, the cases P1 to P5 of its second reading, R12 to R18 from the review of the first cut
-(its netlists, its sign-off run and its waveforms) and R19 to R23 from the review of the
-revised plan. Each entry names the configuration row or run that now covers it. Rows are in
+(its netlists, its sign-off run and its waveforms), R19 to R23 from the review of the
+revised plan, R24 to R33 from the review of the drawn core and R34 to R38 from the review of
+the third-cut plan. Each entry names the configuration row or run that now covers it. Rows are in
 the project's sign-off configuration; a row marked pending is printed by CI until it is met.
 
 .. list-table::
@@ -187,6 +188,120 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - The parameters bench converts a current error into x by 72/7 g0, valid inside the
        breakpoints, and says so.
      - row x_loop_offset, and row model_ones_mismatch as the final judge (both pending)
+   * - R24
+     - The yield bench ran the IP with the hold control active and no clock, and passed a
+       sample on six crossings and a CV of 0.3. At ss, -20 C, 17 of the 28 passing samples of
+       the drawn core had left the window and re-armed the hold, and every restart added
+       crossings, while each re-arm sets the health test's sticky fault.
+     - blocking
+     - A sample passes only when the criterion holds and HOLD does not rise after its first
+       release. The bench runs CLK through the benches' clock source and prints each sample's
+       time above VCM.
+     - row low_voltage_yield, now counted without restarts (pending for the third cut)
+   * - R25
+     - The hold switches conduct 6 to 14 uS at ss, 1.62 V, -20 C against the x node's inner
+       slope of +44.5 uS, so held x sits 38 to 64 mV off VCM and is released 46 mV off after a
+       kick.
+     - blocking
+     - Hold switches from a device whose conductance holds at 1.62 V, -20 C, sized against the
+       inner slope and the node's built-in current (rule 9).
+     - row hold_error on the hold switches' own bench; row release_error on the kick bench with
+       the third-cut core
+   * - R26
+     - The drawn cells lag 3.5 to 5.0 ns and the nodes carry 3.9 pF, so tau is 96 to 101 ns at
+       tt and the bits are 10 tau apart.
+     - blocking (raw bits)
+     - A unit with fewer internal nodes, drawn as abutted fingers, lagging at most 0.03 tau
+       after extraction (rule 5).
+     - the unit's extracted lag row in its drawn configuration; row tau_tt on the third-cut
+       core
+   * - R27
+     - tau follows temperature at a fixed process (85 to 111 ns at tt), so a code held over
+       temperature and supply lands on another part of the band. The model at tt, 85 C, 1.62 V
+       runs a period-5 limit cycle.
+     - blocking (raw bits)
+     - A bias that sets g0 so that tau holds within 5% over temperature and supply at each
+       process corner (rule 7).
+     - row tau_drift on the bias's own bench; bits.tau_drift_pct printed by the bits bench (its
+       row comes with the third-cut core)
+   * - R28
+     - x_loop_offset counted the x node's current error alone and read 3.7 mV sigma, while
+       gm_b's input offset forces the mean of y and brings the x loop to 7 to 9 mV sigma, past
+       the 8 mV at which the double scroll runs away.
+     - blocking
+     - The figure counts gm_b's input offset through the mean of y at full weight, and the x
+       loop's sigma is held to 2.5 mV (rule 6).
+     - rows x_loop_offset (3 sigma, limit unchanged) and x_loop_sigma (sigma at most 2.5 mV),
+       both pending on the second cut
+   * - R29
+     - The final runs at the held code judged the ones fraction and lag-1 only, so the period-5
+       limit cycle at tt, 85 C, 1.62 V passed them and both health tests.
+     - margin (raw bits)
+     - The final runs judge every lag from 2 to 1,000 at each condition, as the search does. A
+       health test for periodic streams is beyond the specification.
+     - row bits_lags (worst over the corner and its four conditions)
+   * - R30
+     - The ones fraction over mismatch needs about 0.7 mV of x-loop sigma, which at the input
+       pair's offset-lag product of about 18.5 mV^2 ns costs five times the gm, capacitance and
+       current, 2 mW or more.
+     - out of reach
+     - None within the specification, which excludes an offset trim. The row stays, printed as
+       unmet with its best figure and this analysis.
+     - row model_ones_mismatch (pending) and the datasheet's distribution
+   * - R31
+     - benches/hold.sp drove x and VCM with controlled sources, benches/slicer.sp forced the
+       divider's state inside the slicer with one, and benches/yield.sp held CLK low.
+     - margin
+     - x is driven through 1 kOhm and VCM comes from the buffer. The slicer's swap is set by
+       clocking its divider, and the phase flop names the state each edge used. The yield bench
+       runs CLK.
+     - the hold, slicer and yield benches, rerun (row slicer_offset)
+   * - R32
+     - Odd unit counts are not common-centroid (gm_yc reads ABBAAB, gm_xy is off by a seventh
+       of a pitch) and the dummies are separate islands.
+     - margin
+     - Common-centroid placement for odd counts, or even counts, with dummies abutted to the
+       rows.
+     - the drawn unit's LVS and extracted offset; the third-cut core's LVS and x-loop offset
+   * - R33
+     - The diode's tail regulation is a feedback loop with no stability row, and a constant-gm
+       bias is a self-biased block.
+     - blocking (specification)
+     - A loop-break bench for every feedback loop and a start-up bench for every self-biased
+       block.
+     - row diode_loop_stability; the bias's and the mirror rail's stability and start-up rows
+   * - R34
+     - A plain mirror-load pair's diode side sits 0.45 V below its output at ss, so its built-
+       in offset is 4.5 to 8.4 mV a unit.
+     - blocking
+     - The mirror's diode side held at VCM by a rail regulated from a replica unit (rule 6).
+     - the unit's built-in offset row at 1.62 and 1.98 V, every corner
+   * - R35
+     - The plain pairs' output conductance of 56 to 106 nS a unit puts 0.035 to 0.066 g0 of
+       loss on z' and 0.15 to 0.29 g0 on x.
+     - blocking
+     - Losses as rows at every corner, with an output cascode on gm_b where needed.
+     - the unit's output-conductance rows; the parameters bench's loss rows on the third-cut
+       core
+   * - R36
+     - No measured unit meets the lag and the offset together at 2 pF: the product of the x
+       loop's sigma squared and the lag must stay under 9.4 mV^2 ns after extraction.
+     - blocking
+     - The unit is chosen by that product on the extracted cell at ss, at 2 pF and g0 = 40 uS
+       or 4 pF and g0 = 80 uS.
+     - the drawn unit's configuration (extracted lag and random offset)
+   * - R37
+     - At the triangle bench's 1.7 mV/ns a 2 ns knee lag is 3.4 mV, above diode_dynamic's 2 mV.
+     - conflicting limits
+     - The knee lags at most about 1.2 ns at tt and 0.9 ns at ff (rule 8).
+     - row diode_dynamic on the third-cut diode's own bench, every corner
+   * - R38
+     - Ten times the inner slope does not hold x within 2 mV against its random current error
+       of 0.65 to 0.84 uA sigma, and wider switches add 7 to 18% of a 2 pF node.
+     - margin
+     - Switches sized against the inner slope and the node's built-in current, their off-state
+       capacitance counted in the node totals (rule 9).
+     - row hold_error on the hold switches' bench
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and
@@ -218,8 +333,8 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - blocking (raw bits)
      - The search rejects a code whose bit autocorrelation exceeds 0.05 in magnitude at any
        lag from 2 to 1,000.
-     - the bits bench (rows bits_ones and bits_lag1, pending). The final run judges ones and
-       lag-1 only.
+     - the bits bench (rows bits_ones and bits_lag1, pending), whose final runs at the held
+       code also judge lags 2 to 1,000 (row bits_lags, R29)
    * - P4
      - A code found at one temperature and supply is kept by the chip over the whole range,
        while tau moves by 20 to 30% with temperature at a fixed bias, and lag-1 moves with
