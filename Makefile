@@ -30,6 +30,21 @@ build/extracted/core_merged.spice: build/layout/core.gds layout/extract.toml scr
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) scripts/merge_parallel.py build/extracted/core.spice $@
 
+# the transconductor unit, drawn by the kit's device generators, and its netlist as signoff
+# extracts it; the unit's configuration needs the layout, so the sign-off run builds it
+.PHONY: unit-layout unit-extracted
+unit-layout: build/layout/unit.gds
+
+build/layout/unit.gds: layout/unit.tcl spice/gm_unit.sp
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/unit.tcl </dev/null
+	test -s $@
+
+unit-extracted: build/layout/unit.gds
+	$(SIGNOFF) extract signoff/unit.toml gm_unit
+
+signoff: unit-layout
+
 # the real-number model under Verilator, with the testbench that the benches run
 model: build/model/obj/Vmodel_tb
 

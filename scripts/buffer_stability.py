@@ -10,24 +10,18 @@ gain and unity-gain frequency.
 """
 
 import os
-import re
 import subprocess
 import sys
 
+import loop_break
+from loop_break import LoopBreakError as StabilityError
+
 CELL = "vcm_buffer"
 LOOP_NET = "fol_drain"
-BREAK_NET = "loop_break"
-PROBE = "vloop"
+BREAK_NET = loop_break.BREAK_NET
+PROBE = loop_break.PROBE
 NGSPICE_SECONDS = 300
 FIGURES = ("vcm_v", "vcm_err_mv", "supply_ua", "loop_dc_gain_db", "loop_unity_mhz", "phase_margin_deg")
-
-# the sign-off start-up settings, which ngspice reads only from .spiceinit
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 DECK = """aegrng common-mode buffer, level and loop stability with the core's load
 .include {header}
@@ -116,62 +110,13 @@ echo "phase_margin_deg = $&phase_margin_deg"
 """
 
 
-class StabilityError(Exception):
-    pass
-
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def split_loop(text, cell=CELL, net=LOOP_NET):
-    """The netlist with every MOSFET gate on net inside cell moved to a new net behind a 0 V probe."""
-    lines = logical_lines(text)
-    inside = False
-    found = False
-    moved = 0
-    result = []
-    for line in lines:
-        words = line.split()
-        lowered = [word.lower() for word in words]
-        if lowered[:2] == [".subckt", cell]:
-            inside = found = True
-        elif inside and lowered[:1] == [".ends"]:
-            if moved:
-                result.append(f"{PROBE} {BREAK_NET} {net} 0")
-            inside = False
-        elif inside and lowered and lowered[0].startswith(("x", "m")) and len(words) > 5:
-            model = next((word for word in lowered[5:] if "fet" in word and "=" not in word), "")
-            if model and lowered[2] == net.lower():
-                words[2] = BREAK_NET
-                line = " ".join(words)
-                moved += 1
-        result.append(line)
-    if not found:
-        raise StabilityError(f"no subcircuit {cell} in the netlist")
-    if not moved:
-        raise StabilityError(f"no transistor gate on net {net} in {cell}")
-    return "\n".join(result) + "\n"
+    """The netlist with the shunt device's gate moved behind the loop probe."""
+    return loop_break.split_loop(text, cell, net)
 
 
 def figures_from(log_text):
-    figures = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = (\S+)\s*$", log_text, re.MULTILINE)
-        if not match:
-            raise StabilityError(f"ngspice printed no {name}")
-        try:
-            figures[name] = float(match.group(1))
-        except ValueError:
-            raise StabilityError(f"ngspice printed {name} = {match.group(1)}") from None
-    return figures
+    return loop_break.figures_from(log_text, FIGURES)
 
 
 def run_bench():
@@ -185,19 +130,10 @@ def run_bench():
     split_path = os.path.join(folder, "buffer_split.spice")
     with open(split_path, "w") as handle:
         handle.write(split)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
     deck = os.path.join(folder, "buffer.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(header=header, netlist=split_path, loop=LOOP_NET, split=BREAK_NET, probe=PROBE))
-    log_path = os.path.join(folder, "buffer.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=NGSPICE_SECONDS)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
-        raise StabilityError(f"ngspice failed, see {log_path}")
+    text = loop_break.run_ngspice(deck, folder, "buffer.log", NGSPICE_SECONDS)
     return figures_from(text)
 
 
