@@ -139,3 +139,33 @@ Failures met while building the first cut, each with its cause and the fix that 
 tau moves from 85 to 111 ns over the four conditions at tt, so a code held over them lands in a different part of the double-scroll band at each. At 85 C ten of the sixteen codes keep x above VCM for 92 to 100% of the bits at both supplies, at -20 C the two lowest codes run out to the window detector, and at 85 C, 1.62 V code 6 runs a periodic orbit (lag 2 to 1,000 up to 0.99). Doubling the spacing does not mend that. The rows therefore wait for a time constant that holds still over temperature and supply and for the third cut's smaller x-loop offset.
 
 **The oscillator's offsets are far too large for the raw bits (model_ones_mismatch open).** On the thirty mismatch samples of the parameters bench at tt the model's ones fraction runs from 0 to 0.97, and 14 of the 30 samples run out to the window detector again and again. The runaway follows the offset of gm_b: in sample 20 the z' loop's input offset is -6.6 mV, which forces the mean of y to +6.6 mV, a third of y's swing, and the model with that one offset set to zero keeps its double scroll. The unit transconductor's mirror and cascode fingers set its random offset (see x_loop_offset), so the cure is larger mirror devices in the unit, at the cost of capacitance on every node.
+
+## Third cut
+
+**The yield row counted restarts.** The yield bench ran the IP with CLK held low and passed a sample on its crossings alone, so a sample that left the window, re-armed the hold and started again passed on the crossings of its restarts. The bench now runs CLK through the benches' clock source and fails a sample whose HOLD rises after its first release. On the second cut's extracted core (`signoff sim signoff/aegrng.toml yield --corner ss`, 2026-12-24 18:25 UTC) 7 of 30 samples pass at -20 C and 13 of 30 at 85 C. Counted as before, 28 and 29 would meet the crossings and CV criterion, and 23 and 16 samples re-arm. Only 2 and 6 of the passing samples spend 30 to 70% of the time above VCM.
+
+**The x-loop offset left out gm_b.** The z' integrator holds the mean of y where gm_b's current cancels its own zero-input current, and gm_a carries that mean into x. Counted so, the x loop's sigma over 30 samples at tt is 5.16 mV and mean +- 3 sigma spans -14.1 to +16.9 mV (`signoff sim signoff/aegrng.toml params --corner tt`, 18:10 UTC), against -11.0 to +10.1 mV for the x node alone. Row x_loop_sigma holds the sigma to the 2.5 mV at which the double scroll survives.
+
+**The bits bench judged lag-1 alone at the held code.** At tt, 85 C, 1.62 V the held code runs a period-5 orbit whose lag-1 is 0.21 but whose worst lag from 2 to 1,000 is 0.99. The final runs now judge every lag (row bits_lags) and print tau at each condition. On the second cut tau moves 16%, 29% and 24% over the four conditions at tt, ss and ff (`signoff sim signoff/aegrng.toml bits --corner tt,ss,ff`, 18:05 UTC).
+
+**Block benches drove their blocks through ideal sources.** benches/hold.sp now drives x from 0.9 V through 1 kOhm and takes VCM from the buffer, and the window reads -396 and +310 mV at tt. benches/slicer.sp now clocks the swap divider through two rising edges a run and reads which swap state each edge used from the phase flop, in place of a controlled source on the divider's output.
+
+**A plain mirror-load pair had no gain once its mirror fitted the rail.** The unit's mirror must be a pfet_01v8_lvt short enough (l of 0.6 or less) that the rail, one mirror gate-source voltage above VCM, stays below VDD at ss, -20 C, 1.62 V. A plain pair on such a mirror gains only 16 to 60, which misses the loss budgets and multiplies the rail's residual error into offset. The unit is now a telescopic pair with nfet_01v8_lvt input cascodes, whose gates sit on the rail, and a low-voltage cascode mirror. A pfet_01v8 mirror cannot be used at all, because its gate-source voltage puts the rail above VDD. The specification's device list names pfet_01v8 only, and the pfet_01v8_lvt is a departure, stated in the README.
+
+**A one-device flipped-voltage-follower rail ran away at ff.** The pass gate sat near 1.7 V, above the replica cascode's compliance, and the rail rose to 1.72 V. The rail is now a two-stage loop that compares a replica diode side with one tail finger's current. A Miller capacitor across its second stage, which does not invert, gave a phase margin of -100 degrees, so the loop is compensated by a capacitor to ground on the first stage and a shunt of 12 replica fingers on the rail.
+
+**The replica's cascode was in triode.** A long, narrow vcp diode gave vcp = 0.34 V. It is now w = 0.42, l = 0.5. Lifting the replica's drain toward VCM raised the rail and brought the built-in offset to 1.8 mV, so that was dropped.
+
+**The first unit layout added 0.7 ns of lag.** Its internal nets ran through spines, and the mirror node alone took 0.46 ns of it. Short metal3 straps on every internal net bring the extracted lag to 1.57 to 1.60 ns against 1.49 to 1.52 ns on the schematic. The wells of the mirror sit on VDD rather than the rail, because the body effect then raises the mirror's threshold most at ff, where the rail sits lowest.
+
+**The unit still misses five rows (first pass, `signoff run signoff/unit.toml`, 18:35 UTC).** Lag 1.57 to 1.60 ns against 1.5, headroom -1.7 mV at ff and 24.6 mV at ss against 50, built-in offset -72 uV at ff, 1.62 V, losses at ff (z' 0.056, y 0.085, x 0.24 g0) and compression of 7 to 11% at +-100 mV. The lvt mirror's gate-source voltage is all the pfet stack has to work in, about 0.35 V at ff, while at ss it lifts the rail to within 0.1 V of VDD. Attempts recorded against headroom: three cascode-gate splits, five input cascode sizes, mirror widths of 2, 2.5 and 3 um and input lengths of 1.65 to 2.8 um. Against lag: the same mirror widths (2.5 um reached 1.49 ns but raised the x loop's sigma to 3.25 mV), the mirror cascode's width, the input lengths and two layout passes. Against the offset at ff: a longer reference mirror in the rail (-95 uV) and the replica lift above (1.8 mV). The x loop's sigma is 2.35 to 2.40 mV and the choice rule gives 9.09 mV^2 ns at ss against 9.4, at g0 = 80 uS and 4 pF nodes, with 698 uW for the rail and 171 units at tt.
+
+**The constant-gm bias moved 10% with supply.** Channel-length modulation in the 1:4 pair and its mirror did it. Wide-swing cascodes on both sides bring the change between 1.62 and 1.98 V to 0.2 to 0.3%. A current DAC for gm_b gives no steady steps, because gm follows the tail current to a power of 0.75 to 0.85 at this density, varying with the corner, so gm_b's line comes from a second core whose resistor is tapped in sixteen steps of 1.0245. At -20 C, 1.98 V the start-up's pull-up overpowered its sense device and injected current, raising g0 by 4.7%, so the pull-up is two l = 20 fingers in series (the kit has no pfet_01v8 bin at l = 50). tau then moves at most 2.4, 3.1 and 1.9% over the four conditions at tt, ss and ff (`signoff run signoff/tau_bias.toml`, 18:42 UTC), while R times the MIM gives 1.26 times tt's tau at ss and 0.76 at ff, so the bits sit about 16 tau apart at ss and 26.5 at ff.
+
+**The first current-switch diode on the unit did not clip.** Its breakpoint sources were biased from a gate on VCM while the rail did not yet hold the units' mirror gate there, so Jb came out four times too large. They are now biased from a diode fed by the tail line, so E follows the unit's gm/Id. A native steering clamp with its source near 1 V stayed off through body effect, so the driver had to swing about 1 V, and it was replaced by a pfet clamp driven through an inverting second stage. The rail sagged 40 mV during the triangle, about 2 kOhm of output impedance, until the cell's current from the rail was made constant. Two mirrors in the output path lagged about 2 ns, and one short nfet mirror now carries Jb - L2. A cascode on that mirror with its gate on VCM cost 11% of inner slope and 7 mV of offset and was removed.
+
+**The first diode misses seven of its rows (`signoff run signoff/diode.toml`, 18:46 UTC).** Its inner slope is within 1.0 to 1.7% of 27/7 g0, but the knees lag 4.3 to 11.1 ns (triangle error 8.7 to 18.8 mV against 2), because the clipped side's second stage must swing about 1.4 V back on 0.67 uA and its loop rings at ss. The single-ended output's pfet source and nfet mirror see different drain voltages, which gives 0.6 to 1.7 mV of zero-input offset and 3.4 to 4.2% between E+ and E-, and the steering switch is too narrow at about 30 mV across it, which leaves the outer slopes 0.4 to 7% off. A symmetric (L1 - L2)/2 output cancelled the units' built-in current but added a pfet mirror's lag, and wider steering switches or more second-stage current slowed the -E knee to 18 ns or made the loop ring.
+
+**Hold switches from lvt devices hold at ss.** Twelve nfet_01v8_lvt (w = 2, l = 0.15) and pfet_01v8_lvt (w = 2, l = 0.35) fingers keep about 0.3 V of overdrive at 1.62 V, -20 C and conduct 1.14 mS there, 16.4 mS at ff. Against 9/7 g0 of negative conductance built from units and 1.55 to 2.1 uA of built-in current, the held node stays 0.23, 1.62 and 0.14 mV from VCM at tt, ss and ff. The switch adds 24 to 28 fF to its node when off and leaks 7.9 pA at ff, 85 C. Eight fingers gave 2.5 mV at ss.
+
+**The second cut's diode tail loop has 84 degrees of margin.** Its tail gate is regulated on a one-unit replica through xts, and the loop, broken at the tail gate line in a copy of the bench's netlist and measured by double injection, has a phase margin of 84.1 to 84.2 degrees at tt, ss and ff with x at VCM and VCM +- 100 mV (row diode_loop_stability).
