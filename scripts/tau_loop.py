@@ -12,19 +12,15 @@ larger of the two, and that peak as a gain margin in dB.
 
 import math
 import os
-import re
 import subprocess
 import sys
+
+import loop_break
+from loop_break import LoopBreakError as LoopError
 
 CELL = "tau_bias"
 BREAKS = {"main": ("xp2", "vp"), "beta": ("xp2b", "bp")}
 NGSPICE_SECONDS = 300
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 DECK = """tau_bias loop gain of both cores, mid code, core load on both lines
 .include {header}
@@ -75,26 +71,12 @@ alter @i{name}[acmag] = 0
 FIGURES = ("main_dc_gain", "main_peak_gain", "beta_dc_gain", "beta_peak_gain")
 
 
-class LoopError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def split_loops(text, cell=CELL, breaks=BREAKS):
     """The netlist with each named device's gate moved behind its own 0 V probe inside cell."""
     inside = found = False
     moved = set()
     result = []
-    for line in logical_lines(text):
+    for line in loop_break.logical_lines(text):
         words = line.split()
         lowered = [word.lower() for word in words]
         if lowered[:2] == [".subckt", cell]:
@@ -131,34 +113,13 @@ def deck(header, netlist):
 
 def figures_from(log_text):
     """Figures of both loops from 'name = number' lines, the worst of them, and its margin."""
-    figures = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = (\S+)\s*$", log_text, re.MULTILINE)
-        if not match:
-            raise LoopError(f"ngspice printed no {name}")
-        try:
-            figures[name] = float(match.group(1))
-        except ValueError:
-            raise LoopError(f"ngspice printed {name} = {match.group(1)}") from None
-        if not math.isfinite(figures[name]) or figures[name] <= 0:
-            raise LoopError(f"ngspice printed {name} = {match.group(1)}")
+    figures = loop_break.figures_from(log_text, FIGURES)
+    for name, value in figures.items():
+        if not math.isfinite(value) or value <= 0:
+            raise LoopError(f"ngspice printed {name} = {value}")
     figures["peak_gain"] = max(figures["main_peak_gain"], figures["beta_peak_gain"])
     figures["gain_margin_db"] = -20 * math.log10(figures["peak_gain"])
     return figures
-
-
-def run_ngspice(path, folder, seconds=NGSPICE_SECONDS):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    log_path = os.path.join(folder, "tau_loop.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=seconds)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
-        raise LoopError(f"ngspice failed, see {log_path}")
-    return text
 
 
 def run_bench():
@@ -175,7 +136,7 @@ def run_bench():
     path = os.path.join(folder, "tau_loop.sp")
     with open(path, "w") as handle:
         handle.write(deck(header, split_path))
-    return figures_from(run_ngspice(path, folder))
+    return figures_from(loop_break.run_ngspice(path, folder, "tau_loop.log", NGSPICE_SECONDS))
 
 
 def main():
