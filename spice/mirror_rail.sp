@@ -1,6 +1,6 @@
 * rail of the units' mirrors, held so that a unit's mirror gate sits at vcm
 
-.subckt mirror_rail vcm vr vcp vtn vdd vss k=1 wp=3 lp=0.6 wq=2 lq=0.5 wb=0.42 lb=0.5
+.subckt mirror_rail vcm vr vcp vtn vdd vss k=1 wp=3 lp=0.6 wq=2 lq=0.5 wb=0.42 lb=0.575
 + wpass=6 lpass=0.35 npass=200 nload=20 wcc=30 lcc=30 ks=12
 
 * replica of k units' diode side with its gate on vcm
@@ -39,8 +39,9 @@ xcc x vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={lcc}
 xshunt vss vcm vr vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=1 m={2*ks} mult={2*ks}
 + ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 
-* cascode gate, one long diode below the rail
-* its gate-source voltage exceeds the cascode's by about the mirror's saturation voltage
+* cascode gate, one diode below the rail
+* lb divides the stack between mirror and cascode. At 0.55 the mirror runs short of headroom
+* at tt, and at 0.6 the cascode at ff, both with 100 mV on the input.
 xbias vcp vcp vr vdd sky130_fd_pr__pfet_01v8_lvt w={wb} l={lb} nf=1 m=2 mult=2
 + ad={0.29*wb} as={0.29*wb} pd={2*wb+0.58} ps={2*wb+0.58}
 xbsink vcp vtn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=2 mult=2
