@@ -9,7 +9,7 @@ aegrng current-switch Chua diode: slopes, breakpoints, headroom and triangle res
 .param nc=2
 .param lm=0.5
 .param ni=1
-.param na=16
+.param na=32
 
 vdd vdd 0 {vdd}
 

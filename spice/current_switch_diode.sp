@@ -1,7 +1,7 @@
 * Chua diode, current into x = n g_u sat(x - vcm, E), from two units and current switches
 
 .subckt current_switch_diode x vcm vtn vr vcp vdd vss
-+ n=27 nb=31 nm=10 nl=4 na=16 ni=1 nc=2 wp=3 lp=0.6 wt=1 lt=2 wm=1 lm=0.5 wire=3f
++ n=27 nb=31 nm=10 nl=4 na=32 ni=1 nc=2 wp=3 lp=0.6 wt=1 lt=2 wm=1 lm=0.5 wire=3f
 
 * linear stages, one of each sign, into the switch nodes s1 and s2
 xup x vcm s1 vtn vr vcp vdd vss gm_unit n={n}
@@ -23,6 +23,8 @@ xb2 s2 vg vr vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=1 m={nb} mult={nb}
 * switch drivers, inverting, each holding its switch node at vg
 * A pair against vg puts the switch nodes, and so the units' outputs, at the units' own
 * mirror gate level at every corner, while the short input fingers keep the nodes light.
+* The drivers' tails carry twice the breakpoint current, because half of it left the
+* starved node ringing at ss.
 xt1 c1 vg vr vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=1 m={2*na} mult={2*na}
 + ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xa1 g1 s1 c1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 m=4 mult=4
