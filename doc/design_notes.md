@@ -168,6 +168,8 @@ tau moves from 85 to 111 ns over the four conditions at tt, so a code held over 
 
 **The first diode misses seven of its rows (`signoff run signoff/diode.toml`, 18:46 UTC).** Its inner slope is within 1.0 to 1.7% of 27/7 g0, but the knees lag 4.3 to 11.1 ns (triangle error 8.7 to 18.8 mV against 2), because the clipped side's second stage must swing about 1.4 V back on 0.67 uA and its loop rings at ss. The single-ended output's pfet source and nfet mirror see different drain voltages, which gives 0.6 to 1.7 mV of zero-input offset and 3.4 to 4.2% between E+ and E-, and the steering switch is too narrow at about 30 mV across it, which leaves the outer slopes 0.4 to 7% off. A symmetric (L1 - L2)/2 output cancelled the units' built-in current but added a pfet mirror's lag, and wider steering switches or more second-stage current slowed the -E knee to 18 ns or made the loop ring.
 
+**A second pass on the diode found the steering loop at fault.** Waveforms over the triangle show the steering fingers in triode with their gate driven to about 15 mV, so the starved node droops about 100 mV on the units' heavy output, and on the way back the second stage climbs about 1.4 V on 0.67 uA, which is most of the return knee's lag. A wider steering switch (nc of 6 and 16), more second-stage current (ni of 2 and 4), an 18 fF Miller capacitor from driver to switch node, and a diode or res_high_po load on the second stage each made the triangle error worse (16.5 to 57.7 mV at tt), the first two by making the starved loop of three high-impedance nodes ring with a period of about 25 ns. Driver tails at twice the breakpoint current stopped the ringing at ss and were kept (`signoff run signoff/diode.toml`, 19:37 UTC: triangle error 14.3, 17.7 and 8.7 mV, knee lags 3.8 to 10.4 ns). The output Jb - L2 clips at +E by L2 turning off but at -E only through the steering loop, so the two knees differ. An output of (L1 - L2)/2 + (F1 - F2)/2, with F the feed into each starved node, would give both signs one structure and half of each knee for free, and it is not built yet.
+
 **Hold switches from lvt devices hold at ss.** Twelve nfet_01v8_lvt (w = 2, l = 0.15) and pfet_01v8_lvt (w = 2, l = 0.35) fingers keep about 0.3 V of overdrive at 1.62 V, -20 C and conduct 1.14 mS there, 16.4 mS at ff. Against 9/7 g0 of negative conductance built from units and 1.55 to 2.1 uA of built-in current, the held node stays 0.23, 1.62 and 0.14 mV from VCM at tt, ss and ff. The switch adds 24 to 28 fF to its node when off and leaks 7.9 pA at ff, 85 C. Eight fingers gave 2.5 mV at ss.
 
 **The second cut's diode tail loop has 84 degrees of margin.** Its tail gate is regulated on a one-unit replica through xts, and the loop, broken at the tail gate line in a copy of the bench's netlist and measured by double injection, has a phase margin of 84.1 to 84.2 degrees at tt, ss and ff with x at VCM and VCM +- 100 mV (row diode_loop_stability).
