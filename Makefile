@@ -18,7 +18,7 @@ unit:
 # the core, drawn by the kit's device generators
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl spice/core.sp spice/gm_cell.sp spice/gm_bias.sp spice/chua_diode.sp
+build/layout/core.gds: layout/core.tcl layout/drawing.tcl spice/core.sp spice/gm_cell.sp spice/gm_bias.sp spice/chua_diode.sp
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
 	test -s $@
@@ -35,7 +35,7 @@ build/extracted/core_merged.spice: build/layout/core.gds layout/extract.toml scr
 .PHONY: unit-layout unit-extracted
 unit-layout: build/layout/unit.gds
 
-build/layout/unit.gds: layout/unit.tcl spice/gm_unit.sp
+build/layout/unit.gds: layout/unit.tcl layout/drawing.tcl spice/gm_unit.sp
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/unit.tcl </dev/null
 	test -s $@
