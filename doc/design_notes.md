@@ -162,7 +162,7 @@ tau moves from 85 to 111 ns over the four conditions at tt, so a code held over 
 
 **A second pass on the unit moved the cascode gate only.** The rail's vcp diode left the mirror about 0.15 V of drain-source voltage at every corner, less than its saturation voltage, 50 mV and the 48 mV it loses with 100 mV on the input. A diode of l = 0.575 in place of 0.5 lowers vcp, meets the headroom row at tt (53.5 mV) and cuts the lag by 0.05 ns (`signoff run signoff/unit.toml`, 19:31 UTC: lag 1.52, 1.55 and 1.53 ns, headroom 53.5, 26.8 and 5.1 mV, built-in offset -13, -12 and -66 uV, x-loop sigma 2.41 mV). At l = 0.55 the mirror runs short at tt and from 0.6 the cascode at ff. Attempts that were dropped: vcp diodes of l = 0.55 to 1.2 and with their well on their own source, a cascoded reference device in the rail (offset at ff -108 uV), a pass device of twice the width (ss then limited at 27 mV by the input cascode), mirror cascodes of w = 1 and 1.5, and mirrors of l = 0.5 and 0.55. The mirror of l = 0.55, drawn and extracted, met the lag (1.45 to 1.48 ns) but raised the x loop's sigma to 2.90 mV. At ff the mirror's gate-source voltage leaves only about 0.16 V over the two saturation voltages, and at ss the pass device has 0.096 V, so no division of the stack gives both corners 50 mV. The offset at ff follows the units' diode node, 2.5 mV below VCM at 1.62 V, because the replica's cascode drain sits at an nfet diode's level and not at VCM. A replica whose drain is compared with VCM is the fix, and it is not built yet. The jump in sigma at a mirror width of 2.5 um is a change of kit bin (1 to 3 um against 3 to 5 um).
 
-**The constant-gm bias moved 10% with supply.** Channel-length modulation in the 1:4 pair and its mirror did it. Wide-swing cascodes on both sides bring the change between 1.62 and 1.98 V to 0.2 to 0.3%. A current DAC for gm_b gives no steady steps, because gm follows the tail current to a power of 0.75 to 0.85 at this density, varying with the corner, so gm_b's line comes from a second core whose resistor is tapped in sixteen steps of 1.0245. At -20 C, 1.98 V the start-up's pull-up overpowered its sense device and injected current, raising g0 by 4.7%, so the pull-up is two l = 20 fingers in series (the kit has no pfet_01v8 bin at l = 50). tau then moves at most 2.4, 3.1 and 1.9% over the four conditions at tt, ss and ff (`signoff run signoff/tau_bias.toml`, 18:42 UTC), while R times the MIM gives 1.26 times tt's tau at ss and 0.76 at ff, so the bits sit about 16 tau apart at ss and 26.5 at ff.
+**The constant-gm bias moved 10% with supply.** Channel-length modulation in the 1:4 pair and its mirror did it. Wide-swing cascodes on both sides bring the change between 1.62 and 1.98 V to 0.2 to 0.3%. A current DAC for gm_b gives no steady steps, because gm follows the tail current to a power of 0.75 to 0.85 at this density, varying with the corner, so gm_b's line comes from a second core whose resistor is tapped in sixteen steps of 1.0245. At -20 C, 1.98 V the start-up's pull-up overpowered its sense device and injected current, raising g0 by 4.7%, so the pull-up is two l = 20 fingers in series (the kit has no pfet_01v8 bin at l = 50). tau then moves at most 2.4, 3.1 and 1.9% over the four conditions at tt, ss and ff (`signoff run signoff/tau_bias.toml`, 18:42 UTC), while R times the MIM gives 1.26 times tt's tau at ss and 0.76 at ff, so the bits sit about 16 tau apart at ss and 26.5 at ff. With the rail of the unit's second pass the drift is 3.1, 2.4 and 4.4% (19:50 UTC). On the first pass's rail the units' g0 moved 1.0 to 1.4% between 1.62 and 1.98 V at 85 C against 0.2% for the bias current, so part of the drift comes through the rail, whose level follows the supply.
 
 **The first current-switch diode on the unit did not clip.** Its breakpoint sources were biased from a gate on VCM while the rail did not yet hold the units' mirror gate there, so Jb came out four times too large. They are now biased from a diode fed by the tail line, so E follows the unit's gm/Id. A native steering clamp with its source near 1 V stayed off through body effect, so the driver had to swing about 1 V, and it was replaced by a pfet clamp driven through an inverting second stage. The rail sagged 40 mV during the triangle, about 2 kOhm of output impedance, until the cell's current from the rail was made constant. Two mirrors in the output path lagged about 2 ns, and one short nfet mirror now carries Jb - L2. A cascode on that mirror with its gate on VCM cost 11% of inner slope and 7 mV of offset and was removed.
 
