@@ -205,16 +205,15 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - blocking
      - Hold switches from a device whose conductance holds at 1.62 V, -20 C, sized against the
        inner slope and the node's built-in current (rule 9).
-     - row hold_error on the hold switches' own bench; row release_error on the kick bench with
-       the third-cut core
+     - row hold_error on the hold switch's own bench (met at tt, ss and ff); row release_error
+       on the kick bench comes with the third-cut core
    * - R26
      - The drawn cells lag 3.5 to 5.0 ns and the nodes carry 3.9 pF, so tau is 96 to 101 ns at
        tt and the bits are 10 tau apart.
      - blocking (raw bits)
      - A unit with fewer internal nodes, drawn as abutted fingers, lagging at most 0.03 tau
        after extraction (rule 5).
-     - the unit's extracted lag row in its drawn configuration; row tau_tt on the third-cut
-       core
+     - row unit_lag on the drawn unit (pending); row tau_tt on the third-cut core
    * - R27
      - tau follows temperature at a fixed process (85 to 111 ns at tt), so a code held over
        temperature and supply lands on another part of the band. The model at tt, 85 C, 1.62 V
@@ -222,8 +221,8 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - blocking (raw bits)
      - A bias that sets g0 so that tau holds within 5% over temperature and supply at each
        process corner (rule 7).
-     - row tau_drift on the bias's own bench; bits.tau_drift_pct printed by the bits bench (its
-       row comes with the third-cut core)
+     - row tau_drift on the bias's own bench (met at tt, ss and ff); bits.tau_drift_pct printed
+       by the bits bench, its row with the third-cut core
    * - R28
      - x_loop_offset counted the x node's current error alone and read 3.7 mV sigma, while
        gm_b's input offset forces the mean of y and brings the x loop to 7 to 9 mV sigma, past
@@ -262,46 +261,48 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - margin
      - Common-centroid placement for odd counts, or even counts, with dummies abutted to the
        rows.
-     - the drawn unit's LVS and extracted offset; the third-cut core's LVS and x-loop offset
+     - LVS and unit_x_loop_offset on the drawn unit, whose two-finger devices are common-
+       centroid in one unit; the third-cut core's LVS and x-loop offset
    * - R33
      - The diode's tail regulation is a feedback loop with no stability row, and a constant-gm
        bias is a self-biased block.
      - blocking (specification)
      - A loop-break bench for every feedback loop and a start-up bench for every self-biased
        block.
-     - row diode_loop_stability; the bias's and the mirror rail's stability and start-up rows
+     - rows diode_loop_stability (met), rail_stability, rail_startup, rail_startup_level,
+       tau_bias_loop_gain and tau_bias_startup (met)
    * - R34
      - A plain mirror-load pair's diode side sits 0.45 V below its output at ss, so its built-
        in offset is 4.5 to 8.4 mV a unit.
      - blocking
      - The mirror's diode side held at VCM by a rail regulated from a replica unit (rule 6).
-     - the unit's built-in offset row at 1.62 and 1.98 V, every corner
+     - row unit_zero_input at 1.62 and 1.98 V, every corner (pending at ff)
    * - R35
      - The plain pairs' output conductance of 56 to 106 nS a unit puts 0.035 to 0.066 g0 of
        loss on z' and 0.15 to 0.29 g0 on x.
      - blocking
      - Losses as rows at every corner, with an output cascode on gm_b where needed.
-     - the unit's output-conductance rows; the parameters bench's loss rows on the third-cut
-       core
+     - rows unit_loss_z, unit_loss_y and unit_loss_x (pending at ff); the parameters bench's
+       loss rows on the third-cut core
    * - R36
      - No measured unit meets the lag and the offset together at 2 pF: the product of the x
        loop's sigma squared and the lag must stay under 9.4 mV^2 ns after extraction.
      - blocking
      - The unit is chosen by that product on the extracted cell at ss, at 2 pF and g0 = 40 uS
        or 4 pF and g0 = 80 uS.
-     - the drawn unit's configuration (extracted lag and random offset)
+     - row unit_x_loop_offset (met) and row unit_lag (pending) on the drawn unit
    * - R37
      - At the triangle bench's 1.7 mV/ns a 2 ns knee lag is 3.4 mV, above diode_dynamic's 2 mV.
      - conflicting limits
      - The knee lags at most about 1.2 ns at tt and 0.9 ns at ff (rule 8).
-     - row diode_dynamic on the third-cut diode's own bench, every corner
+     - row diode_dynamic on the current-switch diode's own bench (pending)
    * - R38
      - Ten times the inner slope does not hold x within 2 mV against its random current error
        of 0.65 to 0.84 uA sigma, and wider switches add 7 to 18% of a 2 pF node.
      - margin
      - Switches sized against the inner slope and the node's built-in current, their off-state
        capacitance counted in the node totals (rule 9).
-     - row hold_error on the hold switches' bench
+     - row hold_error on the hold switch's bench (met)
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and
