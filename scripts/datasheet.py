@@ -779,6 +779,20 @@ def mim_outline(parameters, spacing):
     return (parameters["w"] + spacing[0]) * (parameters["l"] + spacing[1]) * parameters["m"]
 
 
+def reachable(subcircuits, top):
+    """The subcircuits that top instantiates, at any depth, and top itself."""
+    if top not in subcircuits:
+        raise DatasheetError(f"no subcircuit {top} under spice/")
+    found, waiting = set(), [top]
+    while waiting:
+        name = waiting.pop()
+        if name in found:
+            continue
+        found.add(name)
+        waiting += [model for _, model, _ in subcircuits[name]["instances"] if model in subcircuits]
+    return found
+
+
 def subcircuit_area(subcircuits, name, scope, cells, spacing, stack=()):
     if name in stack:
         raise DatasheetError(f"subcircuit {name} instantiates itself")
@@ -1130,9 +1144,9 @@ def build(arguments):
 
     judged = judge_rows(rows, corners, run)
     values = {
-        "run": (f"The figures are from the sign-off run that finished at {run.finished} (`make signoff`), "
+        "run": (f"The figures are from the sign-off run that finished at {run.finished} (`signoff run signoff/aegrng.toml`, as `make signoff` runs it), "
                 f"whose verdict was SIGNOFF {run.verdict}. The core's layout figures are from the core's own "
-                f"sign-off run in the same command, finished at {finish_time(core_run_path)} with SIGNOFF "
+                f"sign-off run, finished at {finish_time(core_run_path)} with SIGNOFF "
                 f"{core_report.get('verdict')}."),
         "rows_table": rows_table(judged, corners),
         "definitions_table": definitions_table(rows),
@@ -1183,7 +1197,8 @@ def build(arguments):
     values["health_table"] = health if health else "The health bench was not run in this run."
 
     subcircuits = read_subcircuits(sorted(glob.glob(os.path.join(ROOT, "spice", "*.sp"))))
-    check_inputs(run.report, sorted({subcircuits[name]["path"] for name in subcircuits}))
+    used = reachable(subcircuits, "aegrng")
+    check_inputs(run.report, sorted({subcircuits[name]["path"] for name in used}))
     check_inputs(core_report, [arguments.gds])
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     cells = cell_areas(os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef"))

@@ -140,5 +140,20 @@ xq a b vdd vss caps
         self.assertAlmostEqual(datasheet.wiring_factor(1000.0, 200.0, 200.0), 4.0)
 
 
+
+class Reachable(unittest.TestCase):
+    def test_only_what_the_top_instantiates(self):
+        subcircuits = {
+            "aegrng": {"instances": [("xcore", "core", {}), ("xm", "sky130_fd_pr__nfet_01v8", {})]},
+            "core": {"instances": [("xa", "gm_cell", {}), ("xb", "gm_cell", {})]},
+            "gm_cell": {"instances": []},
+            "gm_unit": {"instances": []},
+        }
+        self.assertEqual(datasheet.reachable(subcircuits, "aegrng"), {"aegrng", "core", "gm_cell"})
+
+    def test_missing_top_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.reachable({"core": {"instances": []}}, "aegrng")
+
 if __name__ == "__main__":
     unittest.main()

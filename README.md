@@ -31,7 +31,7 @@ The drawn cells lag 3.5 to 5.0 ns, about twice the schematic's, and the double s
 
 ## Results
 
-The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance extraction of build/layout/core.gds, its parallel fingers merged by scripts/merge_parallel.py) with the other blocks as schematics. The block rows run on the block schematics. Figures are from the sign-off run of 2026-12-24 finished at 08:01 UTC (`make signoff`, reports in build/signoff/aegrng/ and build/signoff/core/), which ended SIGNOFF OPEN for aegrng and SIGNOFF PASS for core. The model, raw-bit and health-test rows are from the sign-off run of 2026-12-24 finished at 12:19 UTC (`make signoff`), which gave the transistor rows above unchanged, SIGNOFF OPEN for aegrng with all three planted faults caught, and SIGNOFF PASS for core. The model rows take their parameters from the parameters deck on the extracted core at the same corner, and the bits rows are open because the core's time constant is twice the specification's and moves with temperature (design notes, model and raw bits). The rows low_voltage_yield, slicer_offset, diode_loop_stability, bits_lags and the x-loop offset are from the sign-off run of 2026-12-24 finished at 19:50 UTC (`signoff run signoff/aegrng.toml`), in which the yield bench runs CLK and fails every sample whose HOLD rises after its first release, the slicer bench clocks its swap divider, and the x-loop offset counts gm_b's input offset through the mean of y. The other rows of that run are unchanged from those above.
+The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance extraction of build/layout/core.gds, its parallel fingers merged by scripts/merge_parallel.py) with the other blocks as schematics. The block rows run on the block schematics. Figures are from the sign-off run of 2026-12-24 finished at 08:01 UTC (`make signoff`, reports in build/signoff/aegrng/ and build/signoff/core/), which ended SIGNOFF OPEN for aegrng and SIGNOFF PASS for core. The model, raw-bit and health-test rows are from the sign-off run of 2026-12-24 finished at 12:19 UTC (`make signoff`), which gave the transistor rows above unchanged, SIGNOFF OPEN for aegrng with all three planted faults caught, and SIGNOFF PASS for core. The model rows take their parameters from the parameters deck on the extracted core at the same corner, and the bits rows are open because the core's time constant is twice the specification's and moves with temperature (design notes, model and raw bits). The rows low_voltage_yield, slicer_offset, diode_loop_stability, bits_lags and the x-loop offset are from the sign-off run of 2026-12-24 finished at 20:14 UTC (`signoff run signoff/aegrng.toml`, SIGNOFF OPEN with all three planted faults caught, and core SIGNOFF PASS at 20:15 UTC), in which the yield bench runs CLK and fails every sample whose HOLD rises after its first release, the slicer bench clocks its swap divider, and the x-loop offset counts gm_b's input offset through the mean of y. The other rows of that run are unchanged from those above.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
