@@ -43,7 +43,7 @@ while state < 2
   while side < 2
     let level = 0.9 - span + 2 * span * side
     alter vinp dc = $&level
-    tran 0.1n 26.5n
+    tran 0.02n 26.5n
     meas tran bit_first find v(bit) at=14n
     meas tran bit_second find v(bit) at=26n
     meas tran phase_first find v(xdut.phase) at=14n
@@ -76,7 +76,7 @@ while state < 2
     let middle = (low + high) / 2
     let level = 0.9 + middle
     alter vinp dc = $&level
-    tran 0.1n 26.5n
+    tran 0.02n 26.5n
     meas tran bit_first find v(bit) at=14n
     meas tran bit_second find v(bit) at=26n
     meas tran phase_first find v(xdut.phase) at=14n

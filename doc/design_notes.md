@@ -148,7 +148,7 @@ tau moves from 85 to 111 ns over the four conditions at tt, so a code held over 
 
 **The bits bench judged lag-1 alone at the held code.** At tt, 85 C, 1.62 V the held code runs a period-5 orbit whose lag-1 is 0.21 but whose worst lag from 2 to 1,000 is 0.99. The final runs now judge every lag (row bits_lags) and print tau at each condition. On the second cut tau moves 16%, 29% and 24% over the four conditions at tt, ss and ff (`signoff sim signoff/aegrng.toml bits --corner tt,ss,ff`, 18:05 UTC).
 
-**Block benches drove their blocks through ideal sources.** benches/hold.sp now drives x from 0.9 V through 1 kOhm and takes VCM from the buffer, and the window reads -396 and +310 mV at tt. benches/slicer.sp now clocks the swap divider through two rising edges a run and reads which swap state each edge used from the phase flop, in place of a controlled source on the divider's output. Its two edges made each run four times as long, and the planted preamp fault's 90 runs, which signoff takes one at a time, took 47 minutes in the sign-off run of 20:14 UTC, so the runs now step at 0.1 ns instead of 0.02 ns. Run alone, one mismatch sample gave the same offset (3.33 mV) at steps of 0.005, 0.02, 0.05 and 0.1 ns, and 30 samples at tt gave a sigma of 2.415 mV at 0.1 ns against 2.407 mV at 0.02 ns. Single samples still differ by up to 1.9 mV between separate sign-off runs of the same seeds, a scatter whose cause is not found.
+**Block benches drove their blocks through ideal sources.** benches/hold.sp now drives x from 0.9 V through 1 kOhm and takes VCM from the buffer, and the window reads -396 and +310 mV at tt. benches/slicer.sp now clocks the swap divider through two rising edges a run and reads which swap state each edge used from the phase flop, in place of a controlled source on the divider's output. Its two edges made each run four times as long, and the planted preamp fault's 90 runs, which signoff takes one at a time, took 47 minutes in the sign-off run of 20:14 UTC. A step of 0.1 ns halved that, and one mismatch sample run alone gave the same offset (3.33 mV) at 0.005, 0.02, 0.05 and 0.1 ns, but under the planted fault, whose preamp gains less than one, 32 of the 90 runs left the bit undecided at 0.1 ns and the fault was not caught (clean-clone CI, 21:12 UTC). The bench is back at 0.02 ns, and the whole sign-off takes about 75 minutes. Single samples also differ by up to 1.9 mV between separate sign-off runs of the same seeds, while the sigma agrees (2.407 and 2.415 mV at tt), a scatter whose cause is not found.
 
 **A plain mirror-load pair had no gain once its mirror fitted the rail.** The unit's mirror must be a pfet_01v8_lvt short enough (l of 0.6 or less) that the rail, one mirror gate-source voltage above VCM, stays below VDD at ss, -20 C, 1.62 V. A plain pair on such a mirror gains only 16 to 60, which misses the loss budgets and multiplies the rail's residual error into offset. The unit is now a telescopic pair with nfet_01v8_lvt input cascodes, whose gates sit on the rail, and a low-voltage cascode mirror. A pfet_01v8 mirror cannot be used at all, because its gate-source voltage puts the rail above VDD. The specification's device list names pfet_01v8 only, and the pfet_01v8_lvt is a departure, stated in the README.
 
