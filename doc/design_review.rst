@@ -4,9 +4,10 @@ Design review
 The cases below are those of the plan's design review: the faults found in the plan with their
 fixes, the cases P1 to P5 of its second reading, R12 to R18 from the review of the first cut
 (its netlists, its sign-off run and its waveforms), R19 to R23 from the review of the
-revised plan, R24 to R33 from the review of the drawn core and R34 to R38 from the review of
-the third-cut plan. Each entry names the configuration row or run that now covers it. Rows are in
-the project's sign-off configuration; a row marked pending is printed by CI until it is met.
+revised plan, R24 to R33 from the review of the drawn core, R34 to R38 from the review of
+the third-cut plan and R39 from a reading of the documents against the runs. Each entry names
+the configuration row or run that now covers it. Rows are in the project's sign-off
+configuration; a row marked pending is printed by CI until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +304,12 @@ the project's sign-off configuration; a row marked pending is printed by CI unti
      - Switches sized against the inner slope and the node's built-in current, their off-state
        capacitance counted in the node totals (rule 9).
      - row hold_error on the hold switch's bench (met)
+   * - R39
+     - The documents held the states at VCM, quoted slicer offset for any clock and left the
+       whole-IP code unnamed.
+     - documents
+     - Hold, offset and beta-trim text narrowed to the runs' conditions.
+     - README and datasheet
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and

@@ -28,6 +28,13 @@ CONDITION = re.compile(r"^(m?)(\d+)c_(\d)v(\d\d)$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 ENTROPY_RANGE = (0.293, 0.707)
+
+# conditions that a locked row's definition leaves out
+DEFINITION_CONDITIONS = {
+    "slicer_offset": "the slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster "
+                     "edges give a larger offset",
+}
+
 IP_WINDOW = (5e-6, 40e-6)
 TRACE_WINDOW = (5e-6, 40e-6)
 CODES = 16
@@ -384,6 +391,8 @@ def definitions_table(rows):
     lines = ["| Row | Unit | Definition |", "|---|---|---|"]
     for row in rows:
         about = row.about.replace("|", "\\|")
+        if row.name in DEFINITION_CONDITIONS:
+            about += "; " + DEFINITION_CONDITIONS[row.name]
         lines.append(f"| {row.name} | {row.unit} | {about} |")
     return "\n".join(lines)
 

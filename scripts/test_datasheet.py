@@ -155,5 +155,14 @@ class Reachable(unittest.TestCase):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.reachable({"core": {"instances": []}}, "aegrng")
 
+
+class Definitions(unittest.TestCase):
+    def test_condition_follows_its_row_alone(self):
+        rows = [row("slicer_offset", max=5, about="offset sigma"), row("startup", max=5, about="start-up time")]
+        lines = datasheet.definitions_table(rows).splitlines()
+        self.assertIn("offset sigma; the slicer_offset figures hold for CLK edges of 1 ns", lines[2])
+        self.assertTrue(lines[3].endswith("| start-up time |"))
+
+
 if __name__ == "__main__":
     unittest.main()

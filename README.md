@@ -61,6 +61,8 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | health_routed (violations) | 0 | 0 | | | flow, sky130hd | met |
 | health_slack (ns) | at least 0 | 0.24 (hold, fast) | | | flow, sky130hd | met |
 
+The slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster edges give a larger offset. The whole-IP rows run at beta code 8, and the other codes are judged on the model alone; at tt, code 0 leaves the double scroll on transistors and re-arms HOLD.
+
 The parameters bench, run on the extracted core, realises alpha = 9.00 and beta_eff = 14.39 to 14.43 at every corner, a = -1.12 and b = -0.730 to -0.742. Its node time constants lie within 5.0% (tt), 2.1% (ss) and 8.9% (ff) of each other against 3%, because x carries more wiring and the diode's lag. The diode's breakpoints differ by up to 1.07% on the x node, its outer slopes by 2.4 to 4.5%, and its knee lags the dc curve by 4.8 to 6.6 ns (triangle error 9 to 15 mV against 2 mV on the diode's own bench), so these review rows are pending. The x-loop offset as an input shift of f(x), over 30 mismatch samples at tt on the extracted core and with gm_b's input offset counted, spans -14.1 to +16.9 mV (mean +- 3 sigma, sigma 5.16 mV) against the plan's 2 mV, because the unit's small mirror and cascode fingers dominate it. In 200 us runs x spends 0.434 (tt), 0.421 (ss) and 0.646 (ff) of the time above VCM against 0.42 to 0.58 (doc/long_runs.md), and the block benches at the crossings of the ranges are recorded in doc/crossings.md, with the misses listed in signoff/pending.
 
 The core layout (layout/core.tcl, doc/core_layout.png) is 200.0 x 286.5 um, 57,308 um2 against the plan's budget of 0.02 mm2, with zero DRC errors in KLayout and Magic and an LVS match (`signoff run signoff/core.toml`). Each cell has its own block, and the metal2 tracks sit at twice the minimum pitch and stop at their own net's last contact, which halved the wiring on the cells' fold and mirror nodes against the first drawn core. The attractor plot is drawn from the tt waveform of the sign-off run, and the layout plot from build/layout/core.gds.
@@ -97,9 +99,9 @@ The current-switch diode clips two 27-unit stages with breakpoint currents fed f
 | CLK | input | 1 MHz CMOS clock; BIT follows each rising edge |
 | B0 to B3 | input | static beta trim code, 8 at mid scale; gm_b spans 0.84 to 1.14 of its mid value in steps of 1.5 to 2.4% |
 | BIT | output | raw bit, the sign of x - VCM at the rising CLK edge, valid from 5 ns after it |
-| HOLD | output | high while the oscillator's states are held at VCM; bits are not valid then |
+| HOLD | output | high while the hold switches are on; bits are not valid then |
 
-After power-up the states are held at VCM until VCM has settled (14 us at tt). A window detector on x (about -0.4 and +0.3 V from VCM) re-arms the hold for 2.3 to 4.2 us when a disturbance throws x out of the attractor, so that the core cannot stay in the large periodic orbit. Every rise of HOLD after the first release marks such an event, and the health-test logic treats it as a fault.
+After power-up a timer holds the states near VCM (14.7 us at tt); at 1.62 V and -20 C the hold switches leave x 38 to 64 mV off VCM (ss, design review R25), and the release can come before VCM has settled. A window detector on x (about -0.4 and +0.3 V from VCM) re-arms the hold for 2.3 to 4.2 us when a disturbance throws x out of the attractor, so that the core cannot stay in the large periodic orbit. Every rise of HOLD after the first release marks such an event, and the health-test logic treats it as a fault.
 
 ## Use
 

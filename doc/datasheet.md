@@ -3,7 +3,7 @@
 
 aegrng is a continuous-time chaotic entropy source for SKY130 (sky130A, 1.8 V devices). A Chua oscillator in its double-scroll regime is built by the state-variable GmC method: open-loop transconductors, all counts of one unit cell of g0/7 (g0 = 40 uS), integrate into three MIM nodes x, y and z' (z' = z/4) referred to a common-mode voltage VCM near 0.9 V. The nonlinearity is a current-switch Chua diode on x with breakpoints at E = 40 mV. A four-bit current DAC sets the transconductance of gm_b and with it beta, the parameter that places the oscillator within its chaotic band.
 
-A StrongARM slicer compares x with VCM at each rising CLK edge and gives one raw bit. Its inputs are swapped at every falling edge, and an XOR with the swap state taken at the rising edge restores the sign, so that the slicer's own offset alternates in sign and cancels in the ones fraction. A hold circuit keeps the three states at VCM after power-up until VCM has settled, and re-arms the hold when a window detector finds x far outside the attractor. The synthesisable health-test logic runs the repetition count and adaptive proportion tests on the raw bits, ignores them while HOLD is high, and raises a sticky FAULT.
+A StrongARM slicer compares x with VCM at each rising CLK edge and gives one raw bit. Its inputs are swapped at every falling edge, and an XOR with the swap state taken at the rising edge restores the sign, so that the slicer's own offset alternates in sign and cancels in the ones fraction. A hold circuit switches the three states to VCM for a timed interval after power-up, and re-arms the hold when a window detector finds x far outside the attractor. The synthesisable health-test logic runs the repetition count and adaptive proportion tests on the raw bits, ignores them while HOLD is high, and raises a sticky FAULT.
 
 | Block | Function |
 |---|---|
@@ -26,7 +26,7 @@ The analog IP is the subcircuit aegrng.
 | clk | input | 1 MHz CMOS clock, 50% duty cycle |
 | b0 to b3 | input | static beta code B[3:0], CMOS levels, 8 is mid scale |
 | bit | output | raw bit, the sign of x - VCM at the rising clk edge; it drives one standard-cell input |
-| hold | output | high while the states are held at VCM; it drives one standard-cell input |
+| hold | output | high while the hold switches are on; bits are not valid then; it drives one standard-cell input |
 
 The health-test logic is the module health_test.
 
@@ -51,13 +51,13 @@ The IP is verified at the corners below. The range it covers is 1.62 to 1.98 V a
 | ss | ss | 1.62 | -20 | high |
 | ff | ff | 1.98 | 85 | low |
 
-IREF must come from a band-gap voltage over res_high_po of the same kind as the units named above, because the IP's reference voltage, window and bias lines are ratios to that resistor. The benches use such a source. CLK has 1 ns edges in the benches. The slicer effectively samples x a fraction of a nanosecond before the rising edge (row slicer_aperture).
+IREF must come from a band-gap voltage over res_high_po of the same kind as the units named above, because the IP's reference voltage, window and bias lines are ratios to that resistor. The benches use such a source. CLK has 1 ns edges in the benches, and the slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster edges give a larger offset. The slicer effectively samples x a fraction of a nanosecond before the rising edge (row slicer_aperture).
 
 ## Timing
 
 BIT follows each rising CLK edge and is valid from 5 ns after that edge until 10 ns before the next rising edge. bit_valid must be asserted only inside that window, after raw_bit has been synchronised to the logic clock.
 
-After power-up the states are held at VCM until VCM has settled, and the first fall of HOLD marks the release. The window detector on x trips at about -0.4 V and +0.3 V from VCM within 30 ns and re-arms the hold for a few microseconds. Every rise of HOLD after the first release is such an event, and the health-test logic treats it as a fault. The times below are from the power-up bench (supply ramped from 0 V in 2 us, every node at 0 V) and the kick bench (x kicked by 0.5 V through a MIM at 20 us).
+After power-up a timer holds the states near VCM, and the first fall of HOLD marks the release. At 1.62 V and -20 C the hold switches leave x 38 to 64 mV off VCM (ss, design review R25), and the release can come before VCM has settled. The window detector on x trips at about -0.4 V and +0.3 V from VCM within 30 ns and re-arms the hold for a few microseconds. Every rise of HOLD after the first release is such an event, and the health-test logic treats it as a fault. The times below are from the power-up bench (supply ramped from 0 V in 2 us, every node at 0 V) and the kick bench (x kicked by 0.5 V through a MIM at 20 us).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -67,7 +67,7 @@ After power-up the states are held at VCM until VCM has settled, and the first f
 
 ## Beta trim
 
-B[3:0] is static. B[1:0] add stacks of tail fingers to a base of six in gm_b's bias DAC, and B2 and B3 step the mirror into its tail diode, so each quarter of the code range is a scaled copy of the others. gm_b rises with every code, and its range and steps are given by rows beta_dac_low to beta_dac_step_max. The code is chosen for each process corner on the real-number model by the bits bench, described under Raw bits. There is no on-chip trim loop.
+B[3:0] is static. B[1:0] add stacks of tail fingers to a base of six in gm_b's bias DAC, and B2 and B3 step the mirror into its tail diode, so each quarter of the code range is a scaled copy of the others. gm_b rises with every code, and its range and steps are given by rows beta_dac_low to beta_dac_step_max. The code is chosen for each process corner on the real-number model by the bits bench, described under Raw bits. There is no on-chip trim loop. The whole-IP rows run at code 8, and the other codes are judged on the model alone; at tt, code 0 leaves the double scroll on transistors and re-arms HOLD.
 
 ## Health-test logic
 
@@ -200,7 +200,7 @@ The rows are defined as follows.
 | function | count | raw bits that disagree with the sign of x, 5 to 40 us (whole IP) |
 | power | mW | supply power at 1 Mb/s (whole IP) |
 | low_voltage_yield |  | share of 30 mismatch samples meeting the double-scroll criterion, 5 to 30 us, 1.62 V, mid beta code (oscillator) |
-| slicer_offset | mV | input-referred offset of the slicer, sigma of 30 mismatch samples, before trim |
+| slicer_offset | mV | input-referred offset of the slicer, sigma of 30 mismatch samples, before trim; the slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster edges give a larger offset |
 | buffer_stability | deg | loop phase margin of the common-mode buffer with its real load |
 | bits_ones |  | share of ones over 10^6 raw bits at 1 Mb/s (model) |
 | bits_lag1 |  | magnitude of the lag-1 autocorrelation over 10^6 raw bits at 1 Mb/s (model) |
