@@ -45,7 +45,7 @@ xload_hold hold vss vss vdd vdd hold_loaded sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 option reltol=1e-4
-save v(xdut.x) v(xdut.y) v(xdut.z) v(xdut.vcm) v(clk) v(bit) v(vdd) i(vsupply) i(v.xref.vcopy) v(stop)
+save v(xdut.x) v(xdut.y) v(xdut.z) v(xdut.vcm) v(clk) v(bit) v(hold) v(vdd) i(vsupply) i(v.xref.vcopy) v(stop)
 
 tran 0.1n 0.2n
 let vcm_op = v(xdut.vcm)[0]
@@ -63,11 +63,12 @@ let z = v(xdut.z)
 let vcm = v(xdut.vcm)
 let clk = v(clk)
 let bit = v(bit)
+let hold = v(hold)
 let vdd = v(vdd)
 let isupply = -i(vsupply)
 let iref = i(v.xref.vcopy)
 set wr_singlescale
 set wr_vecnames
-wrdata ip.dat x y z vcm clk bit vdd isupply iref
+wrdata ip.dat x y z vcm clk bit hold vdd isupply iref
 .endc
 .end

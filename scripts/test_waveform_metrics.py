@@ -112,13 +112,15 @@ def kick_columns(time, state, pulses, offsets=(0.0, 0.0, 0.0)):
     }
 
 
-def ip_columns(state, time, bits=None, supply_current=0.5e-3, reference=10e-6):
+def ip_columns(state, time, bits=None, supply_current=0.5e-3, reference=10e-6, pulses=()):
+    """Columns of ip.dat, HOLD high inside each (start, stop) of pulses."""
     return {
         "time": time,
         "x": [VCM + value for value in state],
         "vcm": [VCM] * len(time),
         "clk": clock_wave(time),
         "bit": bits if bits is not None else ideal_bits(time, state),
+        "hold": [VDD if any(start <= moment < stop for start, stop in pulses) else 0.0 for moment in time],
         "vdd": [VDD] * len(time),
         "isupply": [supply_current] * len(time),
         "iref": [reference] * len(time),
@@ -296,6 +298,19 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["power_mw"], VDD * (0.5e-3 + 10e-6) * 1e3, delta=1e-6)
         self.assertEqual(figures["bit_errors"], 0)
         self.assertEqual(figures["crossings"], 16)
+        self.assertEqual(figures["rearms"], 0)
+
+    def test_ip_counts_rises_of_hold_after_its_release(self):
+        pulses = [(0.0, 1e-6), (12e-6, 14e-6), (30e-6, 31e-6)]
+        write_wrdata(self.path(), ip_columns(self.state, self.time, pulses=pulses))
+        self.assertEqual(metrics.ip_figures(self.path())["rearms"], 2)
+
+    def test_ip_without_hold_fails(self):
+        columns = ip_columns(self.state, self.time)
+        del columns["hold"]
+        write_wrdata(self.path(), columns)
+        with self.assertRaises(metrics.WaveformError):
+            metrics.ip_figures(self.path())
 
     def test_truncated_waveform_fails(self):
         columns = ip_columns(self.state, self.time)
@@ -417,7 +432,7 @@ class Files(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
         self.assertEqual(names, ["crossings", "interval_cv", "startup_us", "bit_errors", "power_mw",
-                                 "x_positive_fraction"])
+                                 "x_positive_fraction", "rearms"])
 
 
 class Kick(unittest.TestCase):

@@ -2,7 +2,8 @@
 """Figures of the oscillator and the raw bits, read from ngspice wrdata files.
 
     python3 scripts/waveform_metrics.py ip DIR      whole IP: crossings, interval_cv, startup_us,
-                                                    bit_errors, power_mw, x_positive_fraction
+                                                    bit_errors, power_mw, x_positive_fraction,
+                                                    rearms of HOLD after its first release
     python3 scripts/waveform_metrics.py yield DIR   oscillator: double_scroll, crossings, interval_cv,
                                                     rearms of HOLD after its first release
     python3 scripts/waveform_metrics.py core DIR    the core alone, without HOLD
@@ -12,8 +13,8 @@
 
 DIR defaults to $SIGNOFF_DIR. The decks write DIR/ip.dat, DIR/yield.dat, DIR/core.dat, DIR/powerup.dat or
 DIR/kick.dat with `set wr_singlescale` and `set wr_vecnames`; ip.dat also holds isupply (current
-out of the supply) and iref (the reference current), both positive, and yield.dat, powerup.dat
-and kick.dat hold the HOLD pin and the supply.
+out of the supply) and iref (the reference current), both positive, and ip.dat, yield.dat,
+powerup.dat and kick.dat hold the HOLD pin and the supply.
 """
 
 import math
@@ -245,7 +246,7 @@ def positive_fraction(time, values, start):
 
 
 def ip_figures(path, start=5e-6, stop=40e-6):
-    columns = read_wrdata(path, ["x", "vcm", "clk", "bit", "vdd", "isupply", "iref"])
+    columns = read_wrdata(path, ["x", "vcm", "clk", "bit", "hold", "vdd", "isupply", "iref"])
     time = columns[next(iter(columns))]
     state = [x - vcm for x, vcm in zip(columns["x"], columns["vcm"])]
     supply = columns["vdd"]
@@ -261,6 +262,7 @@ def ip_figures(path, start=5e-6, stop=40e-6):
         "bit_errors": bit_errors(time, state, columns["clk"], columns["bit"], threshold, start, stop),
         "power_mw": power * 1e3,
         "x_positive_fraction": positive_fraction(time, state, start),
+        "rearms": hold_pulses({"hold": columns["hold"], "supply": supply}),
     }
 
 
