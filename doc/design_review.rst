@@ -5,9 +5,10 @@ The cases below are those of the plan's design review: the faults found in the p
 fixes, the cases P1 to P5 of its second reading, R12 to R18 from the review of the first cut
 (its netlists, its sign-off run and its waveforms), R19 to R23 from the review of the
 revised plan, R24 to R33 from the review of the drawn core, R34 to R38 from the review of
-the third-cut plan and R39 from a reading of the documents against the runs. Each entry names
-the configuration row or run that now covers it. Rows are in the project's sign-off
-configuration; a row marked pending is printed by CI until it is met.
+the third-cut plan, R39 from a reading of the documents against the runs and R40 from the
+whole IP at fast, cold and high supply. Each entry names the configuration row or run that
+now covers it. Rows are in the project's sign-off configuration; a row marked pending is
+printed by CI until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +311,12 @@ configuration; a row marked pending is printed by CI until it is met.
      - documents
      - Hold, offset and beta-trim text narrowed to the runs' conditions.
      - README and datasheet
+   * - R40
+     - At ff, 1.98 V, -20 C the double scroll runs out and HOLD rises four times in 45 us.
+     - blocking
+     - None kept, since each bias or damping change broke a beta DAC, headroom or hot
+       one-scroll case.
+     - rows hold_rearms and fast_cold_rearms (pending)
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and

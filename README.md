@@ -38,6 +38,9 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | double_scroll_crossings | at least 6 | 122 | 89 | 124 | extracted core | met |
 | double_scroll_cv | at least 0.3 | 0.543 | 0.497 | 0.609 | extracted core | met |
 | startup (us) | at most 5 | 0.463 | 0.530 | 0.447 | extracted core | met |
+| hold_rearms (count) | 0 | 0 | 0 | 0 | extracted core | met |
+| fast_cold_rearms, ff at 1.98 V, -20 C (count) | 0 | | | 4 | extracted core | pending |
+| fast_cold_startup, ff at 1.98 V, -20 C (us) | at most 5 | | | 2.50 | extracted core | met |
 | function_tt (bit errors) | 0 | 0 | | | extracted core | met |
 | function (bit errors) | 0 | 0 | 0 | 0 | extracted core | met |
 | power (mW) | at most 1.1 | 0.889 | | | extracted core | met |
@@ -60,6 +63,8 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | health_reset (unknown outputs) | 0 | 0 | | | logic | met |
 | health_routed (violations) | 0 | 0 | | | flow, sky130hd | met |
 | health_slack (ns) | at least 0 | 0.24 (hold, fast) | | | flow, sky130hd | met |
+
+The rows hold_rearms, fast_cold_rearms and fast_cold_startup are from `signoff sim signoff/aegrng.toml ip --corner tt,ss,ff` finished at 2026-12-25 06:43 UTC, which ran the fast cold case with them. At ff, 1.98 V, -20 C the double scroll runs out to the window detector four times in 45 us, and each rise of HOLD sets FAULT. The attempts to mend it, and why none is kept, are in the design notes (fast silicon in the cold).
 
 The slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster edges give a larger offset. The whole-IP rows run at beta code 8, and the other codes are judged on the model alone; at tt, code 0 leaves the double scroll on transistors and re-arms HOLD.
 
