@@ -64,7 +64,7 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | health_routed (violations) | 0 | 0 | | | flow, sky130hd | met |
 | health_slack (ns) | at least 0 | 0.24 (hold, fast) | | | flow, sky130hd | met |
 
-The rows hold_rearms, fast_cold_rearms and fast_cold_startup are from `signoff sim signoff/aegrng.toml ip --corner tt,ss,ff` finished at 2026-12-25 06:43 UTC, which ran the fast cold case with them. At ff, 1.98 V, -20 C the double scroll runs out to the window detector four times in 45 us, and each rise of HOLD sets FAULT. The attempts to mend it, and why none is kept, are in the design notes (fast silicon in the cold).
+The rows hold_rearms, fast_cold_rearms and fast_cold_startup are from the sign-off run of 2026-12-25 finished at 08:40 UTC (`signoff run signoff/aegrng.toml` in a clean clone, SIGNOFF OPEN with all three planted faults caught, and core SIGNOFF PASS at 08:41 UTC), whose other rows are unchanged from those above. At ff, 1.98 V, -20 C the double scroll runs out to the window detector four times in 45 us, and each rise of HOLD sets FAULT. The attempts to mend it, and why none is kept, are in the design notes (fast silicon in the cold).
 
 The slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster edges give a larger offset. The whole-IP rows run at beta code 8, and the other codes are judged on the model alone; at tt, code 0 leaves the double scroll on transistors and re-arms HOLD.
 

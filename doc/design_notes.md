@@ -176,11 +176,11 @@ tau moves from 85 to 111 ns over the four conditions at tt, so a code held over 
 
 ## Fast silicon in the cold
 
-**At ff, 1.98 V, -20 C the double scroll runs out to the window detector (fast_cold_rearms open).** The whole IP on the extracted core builds its double scroll within 0.5 us and then leaves it for the large orbit, and HOLD rises four times in 45 us (`signoff sim signoff/aegrng.toml ip --corner ff --at temp=-20`, 2026-12-25 06:37 UTC). Each rise sets the health test's sticky fault. The parameters bench there gives g0 = 52.8 uS against 40.3 uS at tt, because IREF is flat in temperature and the units' gm follows mobility, so tau falls to 66 ns while the cells lag 3.0 to 3.7 ns and the y-z' loop keeps 4.6 ns of uncancelled delay. The outer foci grow at 0.319 per tau against 0.276 at tt and 0.289 at ff, 85 C. Of the twelve crossings of 1.62 and 1.98 V with -20 and 85 C at tt, ss and ff, only this one re-arms, and at ff, 1.62 V, 85 C x spends 0.745 of the time above VCM, near one scroll. The core therefore sits between two edges that move with temperature in opposite directions, the large orbit at the fast cold end and one scroll at the fast hot end.
+**At ff, 1.98 V, -20 C the double scroll runs out to the window detector (fast_cold_rearms open).** The whole IP on the extracted core builds its double scroll within 0.5 us and then leaves it for the large orbit, and HOLD rises four times in 45 us (`signoff sim signoff/aegrng.toml ip --corner ff --at temp=-20`, 2026-12-25 06:37 UTC). Each rise sets the health test's sticky fault. The parameters bench there gives g0 = 52.8 uS against 40.2 uS at tt and 40.5 uS at ff, 85 C (same bench, 06:44 UTC), because IREF is flat in temperature and the units' gm follows mobility, so tau falls to 66 ns while the cells lag 3.0 to 3.7 ns and the y-z' loop keeps 4.6 ns of uncancelled delay. The outer foci grow at 0.319 per tau against 0.276 at tt and 0.289 at ff, 85 C. Of the twelve crossings of 1.62 and 1.98 V with -20 and 85 C at tt, ss and ff, only this one re-arms, and at ff, 1.62 V, 85 C x spends 0.745 of the time above VCM, near one scroll. The core therefore sits between two edges that move with temperature in opposite directions, the large orbit at the fast cold end and one scroll at the fast hot end.
 
 Three attempts were made on copies of the project, each judged on the ip bench at the twelve crossings and at tt, ss and ff (2026-12-25, 06:50 to 07:55 UTC), and none is kept.
 
-1. A constant-gm core in the bias tree, built from the units' own input finger (three nfet_01v8_lvt fingers of w = 0.42, l = 3.3 at 2/3 uA against twelve over 48 kOhm of res_high_po, cascoded, with a start-up switch), whose copy replaced the IREF mirror output for the transconductors. Its current moves only -11 to +13% against the IREF copy over -20 to 85 C, half of what a flat gm needs, because the fingers run in moderate inversion near their zero-temperature-coefficient point and res_high_po rises with temperature, so g0 at ff moves from 52.8 and 40.6 uS to 49.6 and 43.9 uS (-20 and 85 C). The outer growth at ff, -20 C stays at 0.317, and HOLD still rises once, near 26 us. The same core at 0.93 of the tt current rises once at 7 us. At 0.90 of the tt current every run of 45 us passes, but with the block benches fed from that bias tree the beta DAC misses its rows, 2.553% for its largest step at ss against 2.5 and 0.8508 for code 0 against 0.85 at ff.
+1. A constant-gm core in the bias tree, built from the units' own input finger (three nfet_01v8_lvt fingers of w = 0.42, l = 3.3 at 2/3 uA against twelve over 48 kOhm of res_high_po, cascoded, with a start-up switch), whose copy replaced the IREF mirror output for the transconductors. Its current moves only -11 to +13% against the IREF copy over -20 to 85 C, half of what a flat gm needs, because the fingers run in moderate inversion near their zero-temperature-coefficient point and res_high_po rises with temperature, so g0 at ff moves from 52.8 and 40.5 uS to 49.6 and 43.9 uS (-20 and 85 C). The outer growth at ff, -20 C stays at 0.317, and HOLD still rises once, near 26 us. The same core at 0.93 of the tt current rises once at 7 us. At 0.90 of the tt current every run of 45 us passes, but with the block benches fed from that bias tree the beta DAC misses its rows, 2.553% for its largest step at ss against 2.5 and 0.8508 for code 0 against 0.85 at ff.
 2. Twice that core's current less one IREF unit, which doubles its deviation from IREF (0.74 to 0.78 of the IREF current at -20 C and 1.24 to 1.37 at 85 C). Every crossing passes, ff, 1.98 V, -20 C holds for 200 us without a re-arm, and x spends 0.57 of the time above VCM at ff, 1.62 V, 85 C. The core's lines then move with the current while their res_high_po drops were sized for a current that follows 1/R, so headroom_gm falls to -115.7 mV at ff (gm_bias's fold cascode line sink) and 48.1 mV at ss, and the beta DAC gives 2.59% at ss and 0.855 at ff. The core's loop peaks at a gain of 0.76 at ff.
 3. More damping at a fixed bias: a fourth unit of loss on y (a schematic unit on the extracted core's lines) brings the outer growth at ff, -20 C to 0.264 and the y-z' residual to 3.9 ns, and 15% more capacitance on each node (ideal capacitors in the bench) does the same by tau. Both pass at ff, 1.98 V, -20 C, and both push ff, 1.62 V, 85 C into one scroll, with x above VCM 0.908 and 0.904 of the time and 33 and 30 bit errors in 35 us.
 
