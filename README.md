@@ -106,7 +106,7 @@ The current-switch diode clips two 27-unit stages with breakpoint currents fed f
 | BIT | output | raw bit, the sign of x - VCM at the rising CLK edge, valid from 5 ns after it |
 | HOLD | output | high while the hold switches are on; bits are not valid then |
 
-After power-up a timer holds the states near VCM (14.7 us at tt); at 1.62 V and -20 C the hold switches leave x 38 to 64 mV off VCM (ss, design review R25), and the release can come before VCM has settled. A window detector on x (about -0.4 and +0.3 V from VCM) re-arms the hold for 2.3 to 4.2 us when a disturbance throws x out of the attractor, so that the core cannot stay in the large periodic orbit. Every rise of HOLD after the first release marks such an event, and the health-test logic treats it as a fault.
+After power-up a timer holds the states near VCM (14.7 us at tt on the power-up bench of the sign-off run finished at 2026-12-25 08:40 UTC, extracted core); at 1.62 V and -20 C the hold switches leave x 38 to 64 mV off VCM (ss, design review R25), and the release can come before VCM has settled. A window detector on x (about -0.4 and +0.3 V from VCM) re-arms the hold for 2.3 to 4.2 us when a disturbance throws x out of the attractor, so that the core cannot stay in the large periodic orbit. Every rise of HOLD after the first release marks such an event, and the health-test logic treats it as a fault.
 
 ## Use
 
