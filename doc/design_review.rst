@@ -314,9 +314,8 @@ printed by CI until it is met.
    * - R40
      - At ff, 1.98 V, -20 C the double scroll runs out and HOLD rises four times in 45 us.
      - blocking
-     - None kept, since each bias or damping change broke a beta DAC, headroom or hot
-       one-scroll case.
-     - rows hold_rearms and fast_cold_rearms (pending)
+     - None yet: needs a temperature-following bias with a resistor-ratio beta DAC (third cut).
+     - rows fast_cold_rearms and fast_cold_startup (pending)
    * - P1
      - At power-up the capacitors start at 0 V while VCM rises to 0.9 V, about 22 E from the
        origin. Outside the breakpoints the linear system grows (eigenvalues -3.94 and

@@ -33,6 +33,7 @@ ENTROPY_RANGE = (0.293, 0.707)
 DEFINITION_CONDITIONS = {
     "slicer_offset": "the slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster "
                      "edges give a larger offset",
+    "startup": "a run in which HOLD rises after its first release reads the run's length",
 }
 
 IP_WINDOW = (5e-6, 40e-6)

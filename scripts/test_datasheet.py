@@ -158,10 +158,13 @@ class Reachable(unittest.TestCase):
 
 class Definitions(unittest.TestCase):
     def test_condition_follows_its_row_alone(self):
-        rows = [row("slicer_offset", max=5, about="offset sigma"), row("startup", max=5, about="start-up time")]
+        rows = [row("slicer_offset", max=5, about="offset sigma"), row("power", max=1.1, about="supply power"),
+                row("startup", max=5, about="start-up time")]
         lines = datasheet.definitions_table(rows).splitlines()
         self.assertIn("offset sigma; the slicer_offset figures hold for CLK edges of 1 ns", lines[2])
-        self.assertTrue(lines[3].endswith("| start-up time |"))
+        self.assertTrue(lines[3].endswith("| supply power |"))
+        self.assertIn("start-up time; a run in which HOLD rises after its first release reads the run's length",
+                      lines[4])
 
 
 if __name__ == "__main__":

@@ -305,6 +305,17 @@ class Files(unittest.TestCase):
         write_wrdata(self.path(), ip_columns(self.state, self.time, pulses=pulses))
         self.assertEqual(metrics.ip_figures(self.path())["rearms"], 2)
 
+    def test_ip_startup_of_a_run_that_rearms_is_the_record_length(self):
+        growing = [0.05 * min(1.0, moment / 1e-6) * math.sin(2 * math.pi * 0.23e6 * moment + 0.4)
+                   for moment in self.time]
+        runaway = [0.4 if 12e-6 <= moment < 12.5e-6 else value for moment, value in zip(self.time, growing)]
+        write_wrdata(self.path(), ip_columns(runaway, self.time))
+        self.assertLess(metrics.ip_figures(self.path())["startup_us"], 12.6)
+        write_wrdata(self.path(), ip_columns(runaway, self.time, pulses=[(12.5e-6, 15e-6)]))
+        figures = metrics.ip_figures(self.path())
+        self.assertEqual(figures["rearms"], 1)
+        self.assertAlmostEqual(figures["startup_us"], 1e6 * self.time[-1], delta=1e-9)
+
     def test_ip_without_hold_fails(self):
         columns = ip_columns(self.state, self.time)
         del columns["hold"]

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the oscillator and the raw bits, read from ngspice wrdata files.
 
-    python3 scripts/waveform_metrics.py ip DIR      whole IP: crossings, interval_cv, startup_us,
+    python3 scripts/waveform_metrics.py ip DIR      whole IP: crossings, interval_cv, startup_us
+                                                    (the record's length if HOLD re-arms),
                                                     bit_errors, power_mw, x_positive_fraction,
                                                     rearms of HOLD after its first release
     python3 scripts/waveform_metrics.py yield DIR   oscillator: double_scroll, crossings, interval_cv,
@@ -246,6 +247,12 @@ def positive_fraction(time, values, start):
 
 
 def ip_figures(path, start=5e-6, stop=40e-6):
+    """The whole IP's figures.
+
+    A run in which HOLD rises after its first release has left its double scroll and not
+    started up: its startup_us is the record's length, since otherwise the runaway's own peak
+    would stand as the start-up.
+    """
     columns = read_wrdata(path, ["x", "vcm", "clk", "bit", "hold", "vdd", "isupply", "iref"])
     time = columns[next(iter(columns))]
     state = [x - vcm for x, vcm in zip(columns["x"], columns["vcm"])]
@@ -255,14 +262,16 @@ def ip_figures(path, start=5e-6, stop=40e-6):
     supply_power = [volts * amps for volts, amps in zip(supply, columns["isupply"])]
     reference_power = [volts * amps for volts, amps in zip(supply, columns["iref"])]
     power = mean_between(time, supply_power, start, stop) + mean_between(time, reference_power, start, stop)
+    rearms = hold_pulses({"hold": columns["hold"], "supply": supply})
+    startup = time[-1] if rearms else startup_time(time, state)
     return {
         "crossings": len(crossings),
         "interval_cv": interval_cv(crossings),
-        "startup_us": startup_time(time, state) * 1e6,
+        "startup_us": startup * 1e6,
         "bit_errors": bit_errors(time, state, columns["clk"], columns["bit"], threshold, start, stop),
         "power_mw": power * 1e3,
         "x_positive_fraction": positive_fraction(time, state, start),
-        "rearms": hold_pulses({"hold": columns["hold"], "supply": supply}),
+        "rearms": rearms,
     }
 
 

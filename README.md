@@ -40,7 +40,7 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | startup (us) | at most 5 | 0.463 | 0.530 | 0.447 | extracted core | met |
 | hold_rearms (count) | 0 | 0 | 0 | 0 | extracted core | met |
 | fast_cold_rearms, ff at 1.98 V, -20 C (count) | 0 | | | 4 | extracted core | pending |
-| fast_cold_startup, ff at 1.98 V, -20 C (us) | at most 5 | | | 2.50 | extracted core | met |
+| fast_cold_startup, ff at 1.98 V, -20 C (us) | at most 5 | | | 45, the run's length, as HOLD re-arms | extracted core | pending |
 | function_tt (bit errors) | 0 | 0 | | | extracted core | met |
 | function (bit errors) | 0 | 0 | 0 | 0 | extracted core | met |
 | power (mW) | at most 1.1 | 0.889 | | | extracted core | met |
@@ -64,7 +64,7 @@ The whole-IP rows run on the drawn core's extracted netlist (Magic's capacitance
 | health_routed (violations) | 0 | 0 | | | flow, sky130hd | met |
 | health_slack (ns) | at least 0 | 0.24 (hold, fast) | | | flow, sky130hd | met |
 
-The rows hold_rearms, fast_cold_rearms and fast_cold_startup are from the sign-off run of 2026-12-25 finished at 08:40 UTC (`signoff run signoff/aegrng.toml` in a clean clone, SIGNOFF OPEN with all three planted faults caught, and core SIGNOFF PASS at 08:41 UTC), whose other rows are unchanged from those above. At ff, 1.98 V, -20 C the double scroll runs out to the window detector four times in 45 us, and each rise of HOLD sets FAULT. The attempts to mend it, and why none is kept, are in the design notes (fast silicon in the cold).
+The row hold_rearms is from the sign-off run of 2026-12-25 finished at 08:40 UTC (`signoff run signoff/aegrng.toml` in a clean clone, SIGNOFF OPEN with all three planted faults caught, and core SIGNOFF PASS at 08:41 UTC), whose other rows are unchanged from those above. The rows fast_cold_rearms and fast_cold_startup are from `signoff sim signoff/aegrng.toml ip --corner ff --at temp=-20` of 2026-12-25 at 10:53 UTC. At ff, 1.98 V, -20 C the double scroll runs out to the window detector four times in 45 us, and each rise of HOLD sets FAULT. A run in which HOLD rises after its first release has not started up, and its start-up figure is the run's length. The mend needs a bias that follows temperature with a beta DAC set by a resistor ratio (design notes, fast silicon in the cold).
 
 The slicer_offset figures hold for CLK edges of 1 ns; a standard-cell clock's faster edges give a larger offset. The whole-IP rows run at beta code 8, and the other codes are judged on the model alone; at tt, code 0 leaves the double scroll on transistors and re-arms HOLD.
 

@@ -185,3 +185,5 @@ Three attempts were made on copies of the project, each judged on the ip bench a
 3. More damping at a fixed bias: a fourth unit of loss on y (a schematic unit on the extracted core's lines) brings the outer growth at ff, -20 C to 0.264 and the y-z' residual to 3.9 ns, and 15% more capacitance on each node (ideal capacitors in the bench) does the same by tau. Both pass at ff, 1.98 V, -20 C, and both push ff, 1.62 V, 85 C into one scroll, with x above VCM 0.908 and 0.904 of the time and 33 and 30 bit errors in 35 us.
 
 The beta DAC is the limit of the first two. Its current steps are fixed ratios of tail fingers, while gm_b follows the current to a power of 0.54 at ff, 85 C and 0.61 at ss, -20 C once the bias follows temperature, against 0.58 at ss, -20 C with IREF. Even perfectly even current steps would then have to lie between 3.80 and 4.09%, and the quarter-finger steps on a base of six start at 4.17%, so no change of the mirror counts meets both beta_dac_low and beta_dac_step_max. A bias that follows temperature therefore needs a DAC that sets gm_b by a resistor ratio, as the third cut's tau_bias does, and it comes with that core.
+
+**The start-up row counted the runaway.** The start-up figure is the first time at which the peak of |x| so far reaches 80% of its peak over the rest of the run, so in a run that leaves its double scroll the runaway's own peak stood as the start-up: fast_cold_startup read 2.5 us, met, at ff, 1.98 V, -20 C, the moment x first ran out to 437 mV and HOLD rose (sign-off run of 2026-12-25 08:40 UTC). A run whose HOLD rises after its first release now reads the run's length, 45 us there (`signoff sim signoff/aegrng.toml ip --corner ff --at temp=-20`, 10:53 UTC), and the row is open with fast_cold_rearms. No corner run re-arms, so the start-up row at tt, ss and ff is unchanged.
