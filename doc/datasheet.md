@@ -367,7 +367,7 @@ Every item below is open in the project's pending list, and the IP is not releas
 | bits_ones | On the model, the raw bits are biased at every corner at the chosen code. At 85 C and 1.62 V the chosen code falls into one scroll, and the ones fraction there is far outside 0.49 to 0.51 at ss and ff. The oscillator runs at tau near 100 ns, so the bits are about 10 tau apart, and their statistics move with tau over temperature. |
 | bits_lag1 | On the model, consecutive raw bits are correlated at every corner, well beyond 0.02. At tt and ss no code meets both the ones range and the limit on lags 2 to 1000, so the search falls back to the nearest code. |
 | model_ones_mismatch | Over mismatch at tt the model's ones fraction spreads over nearly the whole range from 0 to 1, and about four samples in ten fall outside 0.293 to 0.707. Nearly half the samples re-arm the hold on the model, which sets FAULT in the field, and most samples inside the range are among them, so few samples give usable bits. The transconductors' random offsets, gm_b's above all, are the cause. |
-| fast_cold_rearms | At ff, 1.98 V, -20 C the double scroll runs out to the window detector and HOLD rises four times in 45 us, each rise setting FAULT. At a fixed IREF the transconductors' gm rises in the cold, so tau falls to about 66 ns while the cells' lag does not shrink with it. The mend is a bias that follows temperature, and with it a beta DAC set by a resistor ratio, because the present DAC's current steps leave no room for one. |
+| fast_cold_rearms | At ff, 1.98 V, -20 C the double scroll runs out to the window detector and HOLD rises four times in 45 us, each rise setting FAULT. At a fixed IREF the transconductors' gm rises in the cold, so tau falls to about 66 ns (parameters bench on the extracted core, 2026-12-25 06:44 UTC) while the cells' lag does not shrink with it. The mend is a bias that follows temperature, and with it a beta DAC set by a resistor ratio, because the present DAC's current steps leave no room for one. |
 | fast_cold_startup | At ff, 1.98 V, -20 C the oscillator does not start up for good: each run-out re-arms HOLD and restarts it (fast_cold_rearms), so the row reads the run's length. |
 | x_loop_offset | The x-loop offset over mismatch is about five times its budget, because the unit cell's mirror and cascode fingers are far smaller than its input pair. This is the cause of the spread of the ones fraction. |
 | time_constant | The node time constants are about 100 ns against the specification's 50 ns. The drawn cells lag about twice as much as the schematic's, and the double scroll needs that lag near 0.04 tau, so every node carries about 3.9 pF. |

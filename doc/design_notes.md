@@ -176,7 +176,7 @@ tau moves from 85 to 111 ns over the four conditions at tt, so a code held over 
 
 ## Fast silicon in the cold
 
-**At ff, 1.98 V, -20 C the double scroll runs out to the window detector (fast_cold_rearms open).** The whole IP on the extracted core builds its double scroll within 0.5 us and then leaves it for the large orbit, and HOLD rises four times in 45 us (`signoff sim signoff/aegrng.toml ip --corner ff --at temp=-20`, 2026-12-25 06:37 UTC). Each rise sets the health test's sticky fault. The parameters bench there gives g0 = 52.8 uS against 40.2 uS at tt and 40.5 uS at ff, 85 C (same bench, 06:44 UTC), because IREF is flat in temperature and the units' gm follows mobility, so tau falls to 66 ns while the cells lag 3.0 to 3.7 ns and the y-z' loop keeps 4.6 ns of uncancelled delay. The outer foci grow at 0.319 per tau against 0.276 at tt and 0.289 at ff, 85 C. Of the twelve crossings of 1.62 and 1.98 V with -20 and 85 C at tt, ss and ff, only this one re-arms, and at ff, 1.62 V, 85 C x spends 0.745 of the time above VCM, near one scroll. The core therefore sits between two edges that move with temperature in opposite directions, the large orbit at the fast cold end and one scroll at the fast hot end.
+**At ff, 1.98 V, -20 C the double scroll runs out to the window detector (fast_cold_rearms open).** The whole IP on the extracted core builds its double scroll within 0.5 us and then leaves it for the large orbit, and HOLD rises four times in 45 us (`signoff sim signoff/aegrng.toml ip --corner ff --at temp=-20`, 2026-12-25 06:37 UTC). Each rise sets the health test's sticky fault. The parameters bench there gives g0 = 52.8 uS against 40.2 uS at tt and 40.5 uS at ff, 85 C (parameters bench, `signoff sim signoff/aegrng.toml params`, 06:44 UTC), because IREF is flat in temperature and the units' gm follows mobility, so tau falls to 66 ns while the cells lag 3.0 to 3.7 ns and the y-z' loop keeps 4.6 ns of uncancelled delay. The outer foci grow at 0.319 per tau against 0.276 at tt and 0.289 at ff, 85 C. Of the twelve crossings of 1.62 and 1.98 V with -20 and 85 C at tt, ss and ff, only this one re-arms, and at ff, 1.62 V, 85 C x spends 0.745 of the time above VCM, near one scroll. The core therefore sits between two edges that move with temperature in opposite directions, the large orbit at the fast cold end and one scroll at the fast hot end.
 
 Three attempts were made on copies of the project, each judged on the ip bench at the twelve crossings and at tt, ss and ff (2026-12-25, 06:50 to 07:55 UTC), and none is kept.
 
